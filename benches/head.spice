@@ -1,0 +1,12 @@
+* ---------------------------------------------------------------------------
+* head.spice    bench model of the 41 ohm MR head
+* ---------------------------------------------------------------------------
+* The stripe is noiseless so that .noise reports the amplifier alone. The
+* signal source sits in series with the stripe, and each terminal carries
+* 1 pF of lead and slider capacitance to ground.
+.subckt head hp hn acmag=0 sinamp=0 sinfreq=20e6
+Rmr   hp  mid  41     noisy=0
+Vsig  mid hn   dc 0 ac {acmag} sin(0 {sinamp} {sinfreq})
+Cp    hp  0    1p
+Cn    hn  0    1p
+.ends head
