@@ -10,3 +10,12 @@ Vsig  mid hn   dc 0 ac {acmag} sin(0 {sinamp} {sinfreq})
 Cp    hp  0    1p
 Cn    hn  0    1p
 .ends head
+
+* The same head with its tone gated by rdy, so that it starts once the
+* offset is trimmed.
+.subckt head_gated hp hn gate sinamp=2m sinfreq=20e6
+Rmr   hp  mid  41     noisy=0
+Bsig  mid hn   v = {sinamp} * sin(2 * pi * {sinfreq} * time) * u(v(gate) - {vdd/2})
+Cp    hp  0    1p
+Cn    hn  0    1p
+.ends head_gated

@@ -22,7 +22,7 @@ CORNERS = {
     "ff_hot": ("ff", "low", "low", 1.98, 85),
 }
 
-LENGTHS = [0.15, 0.3, 0.5, 1.0, 2.0]
+LENGTHS = [0.15, 0.18, 0.2, 0.25, 0.3, 0.5, 1.0, 2.0, 4.0]
 WIDTH = 10.0
 VDS = 0.6
 
@@ -38,6 +38,10 @@ def header(corner):
     for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
         lines.append(f".include {COMBINED}/continuous/models_{part}.spice")
     lines.append(f".include {COMBINED}/corners/{process}.spice")
+    lines.append(f".include {COMBINED}/corners/{process}/specialized_cells.spice")
+    rescap = "res_typical__cap_typical" if res == "nom" else f"res_{res}__cap_{cap}"
+    lines.append(f".include {COMBINED}/rescap/{rescap}.spice")
+    lines.append(f".include {COMBINED}/rescap/{rescap}__lin.spice")
     lines.append(f".temp {temp}")
     lines.append(f".param vdd={vdd}")
     return "\n".join(lines), vdd

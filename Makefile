@@ -1,0 +1,39 @@
+# ---------------------------------------------------------------------------
+# Makefile    kasgyr build, main job and tests
+# ---------------------------------------------------------------------------
+PDK_ROOT    ?= /opt/pdk
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+CORNERS     := tt ss_cold ss_hot ff_hot
+CONFIGS     := $(wildcard signoff/*.toml)
+CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build tables test pytest signoff clean
+
+# Main job: the whole circuit at the typical corner
+all: build
+	signoff sim signoff/kasgyr.toml wakeup --corner tt
+
+build: build/ctrl.vvp
+
+# The kit's cell models compile in Icarus only as functional, zero-delay views
+build/ctrl.vvp: rtl/kasgyr_ctrl.sv
+	mkdir -p build
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s kasgyr_ctrl -o $@ $< \
+	    -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# gm/ID and delay tables for sizing
+tables:
+	for corner in $(CORNERS); do python3 tools/gmid.py build/tables --corner $$corner || exit 1; done
+
+test: build pytest signoff
+
+pytest:
+	python3 -m pytest -q tests
+
+signoff: build
+	@echo "pending rows (signoff/pending):"
+	@cat signoff/pending
+	for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,38 @@
+* ---------------------------------------------------------------------------
+* kasgyr.spice    read preamplifier top level
+* ---------------------------------------------------------------------------
+* The wire loads are estimates from the floorplan and stay at this level, so
+* a block that is drawn loses them here when its extracted netlist comes in.
+
+* ---------------------------------------------------------------------------
+* Analog chain
+* ---------------------------------------------------------------------------
+.subckt kasgyr_analog vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd
++ hold byp fast strobe dac0 dac1 dac2 dac3 dac4 half comp
+XBIAS vdd vss pd pbias                                       kasgyr_biasgen
+XHEAD vdd vss hp hn iref imr0 imr1 imr2 imr3 pd byp          kasgyr_headbias
+XCORE vdd vss hp hn o1a o1b pbias hold fast                  kasgyr_core
+XST2  vdd vss o1a o1b outp outn pbias iref byp pd
++     dac0 dac1 dac2 dac3 dac4 half                          kasgyr_stage2
+XCMP  vdd vss outp outn strobe comp pd                       kasgyr_comp
+
+* Wire loads
+Cwhp   hp    vss  150f
+Cwhn   hn    vss  150f
+Cwo1a  o1a   vss  60f
+Cwo1b  o1b   vss  60f
+Cwop   outp  vss  40f
+Cwon   outn  vss  40f
+Cwpb   pbias vss  200f
+Cwir   iref  vss  100f
+.ends kasgyr_analog
+
+* ---------------------------------------------------------------------------
+* Macro
+* ---------------------------------------------------------------------------
+.subckt kasgyr vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd clk rdy
+XANA  vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd
++     hold byp fast strobe dac0 dac1 dac2 dac3 dac4 half comp   kasgyr_analog
+XCTL  vdd vss clk pd comp hold byp fast strobe
++     dac0 dac1 dac2 dac3 dac4 half rdy                         kasgyr_logic
+.ends kasgyr

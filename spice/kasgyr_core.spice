@@ -1,0 +1,11 @@
+* ---------------------------------------------------------------------------
+* kasgyr_core.spice    input pair, gyrator and coupling capacitor
+* ---------------------------------------------------------------------------
+.subckt kasgyr_core vdd vss hp hn o1a o1b pbias hold fast
+XPAIR vdd vss x hn o1a o1b pbias                kasgyr_inpair
+XGYR  vdd vss o1a o1b x x hn pbias hold fast    kasgyr_gyrator
+
+* Coupling capacitor
+* 30 pF, a quarter of what two plain coupling caps would need
+XCC   hp  x   sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=24 mult=24
+.ends kasgyr_core

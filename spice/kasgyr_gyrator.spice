@@ -1,0 +1,61 @@
+* ---------------------------------------------------------------------------
+* kasgyr_gyrator.spice    gm-C gyrator that copies hn's DC onto x
+* ---------------------------------------------------------------------------
+* T3/T4 and T5/T6 run in weak inversion without degeneration. Their tails
+* come from pbias, so g3 and g5 follow 1/R like the pair's gm, and an offset
+* that does not scale with the tail keeps the servo's null in place when fast
+* settle raises the T3/T4 tail sixteen times. The transconductor's output xg
+* is a port of its own so that a loop probe can sit between it and x.
+.subckt kasgyr_gyrator vdd vss o1a o1b xg x hn pbias hold fast
+
+* Control inverters
+XFIP  fastb fast  vdd  vdd  sky130_fd_pr__pfet_01v8 W=1   L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFIN  fastb fast  vss  vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------------------
+* Integrator T3/T4 into Cg
+* ---------------------------------------------------------------------------
+* 2.6 uA tail, g3 = 20 uS
+XMT3  s3    pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=2   L=2.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* fast settle, 15 more tails
+XMT3F s3f   pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMSF  s3    fastb s3f  vdd  sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak inversion at 1.3 uA a side
+XMG3  d3    o1a   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMG4  g     o1b   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Weak inversion at both tails, so the diode moves by only 95 mV when fast
+* settle raises the current, and the long channel keeps the null in place
+* while g stays at vr. At W = 2 the fast-settle null sat 40 mV off at o1.
+XMM3  d3    d3    vss  vss  sky130_fd_pr__nfet_01v8 W=20  L=4    ad=5.8  as=5.8  pd=40.6 ps=40.6
+XMM4  g     d3    vss  vss  sky130_fd_pr__nfet_01v8 W=20  L=4    ad=5.8  as=5.8  pd=40.6 ps=40.6
+
+* Integrating capacitor
+* Rz damps fast settle and carries no steady current
+XRZ   g     gz    vss  sky130_fd_pr__res_high_po_0p35 L=11
+* 6.9 pF, L = 2.8 mH with g3 = g5 = 20 uS and A1 = 6.3
+XCG   gz    vss   sky130_fd_pr__cap_mim_m3_1 W=24 L=24 m=6 mult=6
+
+* ---------------------------------------------------------------------------
+* Transconductor T5/T6 into x
+* ---------------------------------------------------------------------------
+* Reference level of g, a replica of the T3/T4 mirror diode at twenty times
+* its current and width. The reset charges Cg from it within the Start
+* phase, which a one-to-one replica would take 4 us to do.
+XMTR  vr    pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=20  L=2.5  ad=5.8  as=5.8  pd=40.6 ps=40.6
+XMMR  vr    vr    vss  vss  sky130_fd_pr__nfet_01v8 W=20  L=4    m=20 mult=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
+* 2.6 uA tail, g5 = 20 uS
+XMT5  s5    pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=2   L=2.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG5  d5    g     s5   s5   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMG6  xg    vr    s5   s5   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+XMM5  d5    d5    vss  vss  sky130_fd_pr__nfet_01v8 W=2   L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMM6  xg    d5    vss  vss  sky130_fd_pr__nfet_01v8 W=2   L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Damping resistor
+* 8.2 kohm, Q = 0.7 with the Rz path
+XRB   x     hn    vss  sky130_fd_pr__res_high_po_0p35 L=7.5
+
+* Hold and integrator reset
+* x follows hn while the head current ramps through Cc
+XMH1  x     hold  hn   vss  sky130_fd_pr__nfet_01v8 W=10  L=0.15 ad=2.9  as=2.9  pd=20.6 ps=20.6
+XMH2  gz    hold  vr   vss  sky130_fd_pr__nfet_01v8 W=4   L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+.ends kasgyr_gyrator

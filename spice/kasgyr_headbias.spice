@@ -1,0 +1,236 @@
+* ---------------------------------------------------------------------------
+* kasgyr_headbias.spice    head bias DAC, sink and common-mode loop
+* ---------------------------------------------------------------------------
+.subckt kasgyr_headbias vdd vss hp hn iref imr0 imr1 imr2 imr3 pd byp
+
+* ---------------------------------------------------------------------------
+* Control logic
+* ---------------------------------------------------------------------------
+* inverters
+XLpdp   pdb   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLpdn   pdb   pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLbyp   bypb  byp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLbyn   bypb  byp   vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* sink reference boost, unon low and uon high while byp is high
+XLc1p   unon  byp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLc2p   unon  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLc1n   unon  byp   nandc vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLc2n   nandc pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLuip   uon   unon  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLuin   uon   unon  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* bit enables, onp low and onn high while the bit is on and pd is low
+XLa0p   onp0  imr0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb0p   onp0  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLa0n   onp0  imr0  nand0 vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb0n   nand0 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi0p   onn0  onp0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi0n   onn0  onp0  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XLa1p   onp1  imr1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb1p   onp1  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLa1n   onp1  imr1  nand1 vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb1n   nand1 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi1p   onn1  onp1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi1n   onn1  onp1  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XLa2p   onp2  imr2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb2p   onp2  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLa2n   onp2  imr2  nand2 vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb2n   nand2 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi2p   onn2  onp2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi2n   onn2  onp2  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+XLa3p   onp3  imr3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb3p   onp3  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLa3n   onp3  imr3  nand3 vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb3n   nand3 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi3p   onn3  onp3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi3n   onn3  onp3  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* ---------------------------------------------------------------------------
+* iref diode and unit legs
+* ---------------------------------------------------------------------------
+* 5 uA a device, the unit that the other blocks mirror
+XPr0    iref  iref  vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPr1    iref  iref  vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPr2    iref  iref  vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPr3    iref  iref  vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* The legs are turned off at their gates, which carry no current, so no
+* switch sits in a unit's drain.
+XGpn    iref  pdb   irp   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGpp    iref  pd    irp   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGpu    irp   pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* 20 uA into the source chain
+XPub    nb    irp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 5 uA into the common-mode reference
+XPuv    vref  irp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* ---------------------------------------------------------------------------
+* Source DAC into hp
+* ---------------------------------------------------------------------------
+* pfet-to-nfet step, 20 uA in Nb and 80 uA out of Nc; L=4 holds the ratio
+* while pref moves from 0.35 to 1.06 V over the corners
+XNb     nb    nb    nbs   vss   sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSnb    nbs   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNc     pref  nb    ncs   vss   sky130_fd_pr__nfet_01v8 W=16 L=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSnc    ncs   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XDnb    nb    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* reference cell, 80 uA, a 3/25 copy of the LSB cell with its switch
+XSpr    sps   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=3.84 L=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XRpr    sps   rps   vss   sky130_fd_pr__res_high_po_5p73 L=66.7
+XPref   pref  pref  rps   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XUpr    pref  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* gate filter, 1 Mohm with 4 pF and the DAC gates, corner near 13 kHz
+XRfp    pref  pg    vss   sky130_fd_pr__res_high_po_0p35 L=1000
+XCfp    vdd   pg    sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+XBpn    pref  byp   pg    vss   sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBpp    pref  bypb  pg    vdd   sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* L=1 because a short pull-up leaks 6 nA at 85 C, 6 mV across the filter
+XUpg    pg    pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* The LSB cell is 0.667 mA with 0.37 V of degeneration at 10 mA (462 ohm of
+* poly and a 103 ohm switch), gm/ID near 8 at L=0.5, lvt for headroom. The
+* switches are regular pfets, because lvt ones leak 5 uA at 85 C. The kit's
+* resistors ignore mult, so each bit has its own unit resistors.
+XSp0    sp0   onp0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRp0a   sp0   rp0   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XPd0    hp    pg    rp0   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=2 ad=29 as=29 pd=200.58 ps=200.58
+
+XSp1    sp1   onp1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRp1a   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp1b   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XPd1    hp    pg    rp1   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=4 ad=29 as=29 pd=200.58 ps=200.58
+
+XSp2    sp2   onp2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRp2a   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp2b   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp2c   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp2d   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XPd2    hp    pg    rp2   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=8 ad=29 as=29 pd=200.58 ps=200.58
+
+XSp3    sp3   onp3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRp3a   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp3b   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp3c   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp3d   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp3e   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp3f   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp3g   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XRp3h   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
+XPd3    hp    pg    rp3   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=16 ad=29 as=29 pd=200.58 ps=200.58
+
+* ---------------------------------------------------------------------------
+* Main sink from hn, 94% of the source
+* ---------------------------------------------------------------------------
+* The sink reference is fed from a 3/50 copy of the LSB cell on the filtered
+* DAC gate, so that the sink follows the source's own mirror errors over the
+* corners.
+XSrs    srs   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1.92 L=0.15 ad=0.56 as=0.56 pd=4.42 ps=4.42
+XRrs    srs   rrs   vss   sky130_fd_pr__res_high_po_5p73 L=134.8
+XPrs    ns    pg    rrs   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+
+* While byp is high, two more copies triple the reference current, so that
+* the sink gate comes up with the DAC gate and the common mode does not run
+* to vdd at wake-up.
+XSrb    srb   unon  vdd   vdd   sky130_fd_pr__pfet_01v8 W=3.84 L=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XRrba   srb   rrb   vss   sky130_fd_pr__res_high_po_5p73 L=134.8
+XRrbb   srb   rrb   vss   sky130_fd_pr__res_high_po_5p73 L=134.8
+XPrb    ns    pg    rrb   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* reference cell, 40 uA, a 3/47 copy of the LSB cell; the 9.5 kohm drain
+* resistor brings its drain down to the sink's drain voltage
+XNs     nsd   ns    sns   vss   sky130_fd_pr__nfet_01v8 W=6 L=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRns    sns   ssn   vss   sky130_fd_pr__res_high_po_5p73 L=32.2
+XSns    ssn   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1.28 L=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
+XRnd    ns    nsd   vss   sky130_fd_pr__res_high_po_0p35 L=8.6
+XDns    ns    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* two more cells while byp is high
+XNsb    nsdb  ns    snb   vss   sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XRnba   snb   ssb   vss   sky130_fd_pr__res_high_po_5p73 L=32.2
+XRnbb   snb   ssb   vss   sky130_fd_pr__res_high_po_5p73 L=32.2
+XSnsb   ssb   uon   vss   vss   sky130_fd_pr__nfet_01v8 W=2.56 L=0.15 ad=0.74 as=0.74 pd=6.28 ps=6.28
+XRndb   ns    nsdb  vss   sky130_fd_pr__res_high_po_0p35 L=3.8
+
+* gate filter, 2 Mohm with 4 pF and the sink gates, corner near 10 kHz
+XRfn    ns    ng    vss   sky130_fd_pr__res_high_po_0p35 L=2000
+XCfn    ng    vss   sky130_fd_pr__cap_mim_m3_1 W=45 L=45
+XBnn    ns    byp   ng    vss   sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XBnp    ns    bypb  ng    vdd   sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDng    ng    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The LSB cell is 0.627 mA with 0.1 V of degeneration at 10 mA (121 ohm of
+* poly and a 39 ohm switch), gm/ID near 12 at L=0.5. Light degeneration
+* leaves 0.2 V of saturation margin with hn at 0.44 V.
+XNd0    hn    ng    rn0   vss   sky130_fd_pr__nfet_01v8 W=94 L=0.5 ad=27.3 as=27.3 pd=188.6 ps=188.6
+XRn0a   rn0   sn0   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XSn0    sn0   onn0  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+XNd1    hn    ng    rn1   vss   sky130_fd_pr__nfet_01v8 W=94 L=0.5 m=2 ad=27.3 as=27.3 pd=188.6 ps=188.6
+XRn1a   rn1   sn1   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn1b   rn1   sn1   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XSn1    sn1   onn1  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+XNd2    hn    ng    rn2   vss   sky130_fd_pr__nfet_01v8 W=94 L=0.5 m=4 ad=27.3 as=27.3 pd=188.6 ps=188.6
+XRn2a   rn2   sn2   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn2b   rn2   sn2   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn2c   rn2   sn2   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn2d   rn2   sn2   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XSn2    sn2   onn2  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+XNd3    hn    ng    rn3   vss   sky130_fd_pr__nfet_01v8 W=94 L=0.5 m=8 ad=27.3 as=27.3 pd=188.6 ps=188.6
+XRn3a   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn3b   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn3c   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn3d   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn3e   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn3f   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn3g   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XRn3h   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
+XSn3    sn3   onn3  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ---------------------------------------------------------------------------
+* Common-mode loop
+* ---------------------------------------------------------------------------
+* sense divider, 0.375 (hp + hn) at sm, 400 kohm across the head
+XRsp    hp    sm    vss   sky130_fd_pr__res_high_po_0p35 L=200
+XRsn    hn    sm    vss   sky130_fd_pr__res_high_po_0p35 L=200
+XRsg    sm    vss   vss   sky130_fd_pr__res_high_po_0p35 L=300.5
+Vloop   sm    sense dc 0
+
+* The 0.45 V reference is half iref in poly and half a supply fraction, so
+* that the poly spread and the supply spread of the corners largely cancel.
+XRref   vref  vss   vss   sky130_fd_pr__res_high_po_0p35 L=50.7
+XRrv    rvt   vref  vss   sky130_fd_pr__res_high_po_0p35 L=360.8
+XSrv    rvt   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pole at 3.5 MHz keeps the reference leg's noise off the slice
+XCref   vref  vss   sky130_fd_pr__cap_mim_m3_1 W=22 L=22
+
+* OTA, 10 uA tail; sense drives the diode side, so a rising common mode raises sg
+XPta    tail  irp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 m=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 5 uA a side near gm/ID 16, lvt so that the tail keeps 0.3 V at 1.62 V
+XPa     oa    sense tail  vdd   sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XPb     sg    vref  tail  vdd   sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* long mirror for output resistance
+XNa     oa    oa    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNbo    sg    oa    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* slice, 1/16 of the code-15 sink, degenerated like the main sink
+XNsl    hn    sg    rsl   vss   sky130_fd_pr__nfet_01v8 W=88 L=0.5 ad=25.5 as=25.5 pd=176.6 ps=176.6
+XRsl    rsl   ssl   vss   sky130_fd_pr__res_high_po_5p73 L=1
+XSsl    ssl   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=18.7 L=0.15 ad=5.42 as=5.42 pd=37.98 ps=37.98
+XDsg    sg    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The head's common mode is resistive up to about 40 MHz (the source and
+* sink output resistances), so the OTA's integrator on 1.25 pF sets the
+* crossover near 1.8 MHz, and the 3.9 kohm zero at 33 MHz holds the phase
+* at the low codes.
+XRzero  sg    zz    vss   sky130_fd_pr__res_high_po_0p35 L=3
+XCzero  zz    vss   sky130_fd_pr__cap_mim_m3_1 W=25 L=25
+
+.ends kasgyr_headbias

@@ -1,0 +1,174 @@
+# ---------------------------------------------------------------------------
+# test_measure.py    tests of the measurement code
+# ---------------------------------------------------------------------------
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+# ---------------------------------------------------------------------------
+# Corners of known RC responses
+# ---------------------------------------------------------------------------
+def band_pass(low_hz, high_hz, gain_db):
+    """First-order high-pass at low_hz times first-order low-pass at high_hz."""
+    frequencies = [10 ** (3 + k / 100) for k in range(0, 601)]
+    gains = []
+    for f in frequencies:
+        high_pass = (f / low_hz) / math.sqrt(1 + (f / low_hz) ** 2)
+        low_pass = 1 / math.sqrt(1 + (f / high_hz) ** 2)
+        gains.append(gain_db + 20 * math.log10(high_pass * low_pass))
+    return frequencies, gains
+
+
+def test_rc_corners():
+    frequencies, gains = band_pass(0.1e6, 1e9, 26.0)
+    reference, low, high = measure.corners_3db(frequencies, gains, 10e6)
+    assert reference == pytest.approx(26.0, abs=0.01)
+    assert low == pytest.approx(0.1e6, rel=0.01)
+    assert high == pytest.approx(1e9, rel=0.01)
+
+
+def test_rc_corners_catch_factor_two():
+    frequencies, gains = band_pass(0.2e6, 500e6, 20.0)
+    _, low, high = measure.corners_3db(frequencies, gains, 10e6)
+    assert low == pytest.approx(0.2e6, rel=0.01) and low != pytest.approx(0.1e6, rel=0.1)
+    assert high == pytest.approx(500e6, rel=0.01) and high != pytest.approx(1e9, rel=0.1)
+
+
+def test_rc_corner_missing_side():
+    frequencies, gains = band_pass(1e3 / 100, 100e6, 20.0)
+    _, low, high = measure.corners_3db(frequencies, gains, 10e6)
+    assert low is None
+    assert high == pytest.approx(100e6, rel=0.01)
+
+
+def test_rc_corners_refuse_bad_sweep():
+    with pytest.raises(measure.MeasureError):
+        measure.corners_3db([1e6, 1e5], [0.0, 0.0], 5e5)
+    with pytest.raises(measure.MeasureError):
+        measure.corners_3db([1e6, 2e6], [0.0], 1.5e6)
+    with pytest.raises(measure.MeasureError):
+        measure.corners_3db([1e6, 2e6], [0.0, 0.0], 5e6)
+
+
+# ---------------------------------------------------------------------------
+# Worst case over corners, in both orders
+# ---------------------------------------------------------------------------
+ROWS = [
+    {"figure": "ac.gain_db", "corner": "tt", "value": "26.1"},
+    {"figure": "ac.gain_db", "corner": "ss_hot", "value": "25.2"},
+    {"figure": "noise.en_nv", "corner": "tt", "value": "1.9"},
+    {"figure": "noise.en_nv", "corner": "ss_hot", "value": "2.4"},
+]
+LIMITS = {"ac.gain_db": "min", "noise.en_nv": "max"}
+
+
+@pytest.mark.parametrize("rows", [ROWS, list(reversed(ROWS))])
+def test_worst_case_both_orders(rows):
+    worst = measure.worst_cases(rows, LIMITS)
+    assert worst["ac.gain_db"] == (25.2, "ss_hot")
+    assert worst["noise.en_nv"] == (2.4, "ss_hot")
+
+
+def test_worst_case_refuses_garbled_value():
+    rows = ROWS + [{"figure": "ac.gain_db", "corner": "ff_hot", "value": "n/a"}]
+    with pytest.raises(measure.MeasureError):
+        measure.worst_cases(rows, LIMITS)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_cases([{"figure": "ac.gain_db", "value": "1"}], LIMITS)
+    with pytest.raises(measure.MeasureError):
+        measure.worst_cases([{"figure": "ac.gain_db", "corner": "tt", "value": "nan"}], LIMITS)
+
+
+# ---------------------------------------------------------------------------
+# Noise shares from a raw file
+# ---------------------------------------------------------------------------
+def test_noise_shares_known_answer():
+    with open(os.path.join(CASES, "noise_small.raw")) as handle:
+        table = measure.read_raw(handle.read())
+    shares = measure.noise_shares(table, {"head": ".xhead.", "pair": ".xpair."})
+    # gain^2 = 4e-16 / 1e-18 = 400; head 9e-17 V^2/Hz at the output
+    assert shares["head"] == pytest.approx(math.sqrt(9e-17 / 400) * 1e9, rel=1e-6)
+    assert shares["pair"] == pytest.approx(math.sqrt(1.6e-16 / 400) * 1e9, rel=1e-6)
+
+
+def test_noise_shares_refuse_garbled_file():
+    with open(os.path.join(CASES, "noise_small.raw")) as handle:
+        text = handle.read()
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(text.replace("No. Points: 1", "No. Points: 2"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(text.replace("4e-16", "four"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw("")
+
+
+# ---------------------------------------------------------------------------
+# Whole-circuit record
+# ---------------------------------------------------------------------------
+def record(settle_time=2.0e-6, ready_time=1.5e-6, gain=20.0, drift_tau=0.2e-6, offset=3e-3):
+    """pd falls at 0.2 us; rdy at ready_time; tone of 1 mV times gain after rdy."""
+    step = 0.5e-9
+    columns = {name: [] for name in ("time", "out", "head", "pd", "rdy", "strobe")}
+    for k in range(int(6e-6 / step)):
+        t = k * step
+        tone_on = t >= ready_time
+        tone = 1e-3 * math.sin(2 * math.pi * 20e6 * t) if tone_on else 0.0
+        drift = 50e-3 * math.exp(-(t - settle_time) / drift_tau) if t > settle_time else 0.05
+        columns["time"].append(t)
+        columns["head"].append(tone)
+        columns["out"].append(gain * tone + offset + drift)
+        columns["pd"].append(1.8 if t < 0.2e-6 else 0.0)
+        columns["rdy"].append(1.8 if tone_on else 0.0)
+        columns["strobe"].append(1.8 if 1.3e-6 <= t < 1.32e-6 else 0.0)
+    return columns
+
+
+def test_wake_up_follows_the_slowest_criterion():
+    figures = measure.wake_up(record(), 1.8, 20e6)
+    # the 50 mV drift decays below 5 mV at 2.0 us + 0.2 us ln(10)
+    assert figures["t_wake_us"] == pytest.approx(2.0 + 0.2 * math.log(10) - 0.2, abs=0.03)
+    assert figures["t_rdy_us"] == pytest.approx(1.3, abs=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(20.0), abs=0.05)
+
+
+def test_wake_up_when_rdy_is_last():
+    figures = measure.wake_up(record(settle_time=0.3e-6, drift_tau=0.05e-6, ready_time=2.5e-6), 1.8, 20e6)
+    assert figures["t_wake_us"] == pytest.approx(2.3 + 0.05, abs=0.02)
+
+
+def test_trim_offsets_sign_and_size():
+    columns = record(offset=-7e-3)
+    figures = measure.trim_offsets(columns, 1.8, 20e6)
+    assert figures["offset_mv"] == pytest.approx(7.0, abs=0.05)
+    assert figures["offset_signed_mv"] == pytest.approx(-7.0, abs=0.05)
+    assert figures["offset_raw_mv"] == pytest.approx(43.0, abs=0.05)
+
+
+def test_wake_up_refuses_missing_edges():
+    columns = record()
+    columns["pd"] = [1.8] * len(columns["pd"])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_up(columns, 1.8, 20e6)
+    columns = record()
+    columns["rdy"] = [0.0] * len(columns["rdy"])
+    with pytest.raises(measure.MeasureError):
+        measure.wake_up(columns, 1.8, 20e6)
+
+
+def test_read_columns_refuses_garbled_lines():
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns("0 1 0 2\n1e-9 1\n2e-9 1 2e-9 3\n", ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns("0 x 0 2\n1e-9 1 1e-9 2\n2e-9 1 2e-9 3\n", ["a", "b"])
+    with pytest.raises(measure.MeasureError):
+        measure.read_columns("", ["a"])
+    columns = measure.read_columns("0 1 0 2\n1e-9 1 1e-9 2\n2e-9 1 2e-9 3\n", ["a", "b"])
+    assert columns["b"] == [2.0, 2.0, 3.0]

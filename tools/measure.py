@@ -1,0 +1,336 @@
+# ---------------------------------------------------------------------------
+# measure.py    measurements on ngspice results and sign-off tables
+# ---------------------------------------------------------------------------
+"""Noise shares from an ngspice ASCII raw file, -3 dB corners of a sampled
+response, and worst-case picking over corners from signoff's values.csv."""
+import csv
+import math
+import re
+
+
+class MeasureError(ValueError):
+    """A result file that cannot be read as expected."""
+
+
+# ---------------------------------------------------------------------------
+# ngspice ASCII raw files
+# ---------------------------------------------------------------------------
+def read_raw(text):
+    """Return {name: [values]} of the first plot of an ASCII raw file."""
+    lines = text.splitlines()
+    try:
+        count = int(_header(lines, "No. Variables"))
+        points = int(_header(lines, "No. Points"))
+        start = lines.index("Variables:") + 1
+        values_at = next(i for i, line in enumerate(lines) if line.startswith("Values:"))
+    except (StopIteration, ValueError) as error:
+        raise MeasureError(f"not an ngspice ASCII raw file: {error}") from None
+    names = []
+    for line in lines[start:start + count]:
+        fields = line.split()
+        if len(fields) < 2:
+            raise MeasureError(f"bad variable line: {line!r}")
+        names.append(fields[1])
+    numbers = []
+    for line in lines[values_at + 1:]:
+        fields = line.split()
+        if not fields:
+            continue
+        try:
+            numbers.append(float(fields[-1]))
+        except ValueError:
+            raise MeasureError(f"bad value line: {line!r}") from None
+    if len(numbers) != count * points:
+        raise MeasureError(f"expected {count * points} values, found {len(numbers)}")
+    table = {name: [] for name in names}
+    for point in range(points):
+        for index, name in enumerate(names):
+            table[name].append(numbers[point * count + index])
+    return table
+
+
+def _header(lines, key):
+    for line in lines:
+        if line.startswith(key + ":"):
+            return line.split(":", 1)[1].strip()
+    raise MeasureError(f"missing header {key}")
+
+
+# ---------------------------------------------------------------------------
+# Noise shares
+# ---------------------------------------------------------------------------
+PART = re.compile(r"(\.(rs|rg|rd|rbsb|rbps|rbpd|rbpb|rbdb|igs|igd|igb|id|1overf)|_(1overf|thermal))$")
+
+
+def device_totals(table):
+    """Output noise power of each device (V^2/Hz at the first point)."""
+    totals = {}
+    for name, values in table.items():
+        if not name.startswith("onoise") or name == "onoise_spectrum" or PART.search(name):
+            continue
+        totals[name[len("onoise") + 1:]] = values[0]
+    if not totals:
+        raise MeasureError("no per-device noise in the raw file")
+    return totals
+
+
+def noise_shares(table, groups):
+    """Input-referred noise of each group of devices, in nV/rtHz.
+
+    groups maps a label to an instance path prefix (e.g. ".xana.xhead.").
+    """
+    try:
+        output = table["onoise_spectrum"][0]
+        inputs = table["inoise_spectrum"][0]
+    except (KeyError, IndexError):
+        raise MeasureError("raw file lacks onoise_spectrum or inoise_spectrum") from None
+    if output <= 0 or inputs <= 0:
+        raise MeasureError("noise spectra must be positive")
+    gain_squared = output / inputs
+    totals = device_totals(table)
+    shares = {}
+    for label, prefix in groups.items():
+        power = sum(value for name, value in totals.items() if prefix in name)
+        shares[label] = math.sqrt(power / gain_squared) * 1e9
+    return shares
+
+
+# ---------------------------------------------------------------------------
+# Corners of a sampled response
+# ---------------------------------------------------------------------------
+def corners_3db(frequencies, gains_db, reference_hz):
+    """Low and high -3 dB frequencies around the gain at reference_hz.
+
+    Interpolates in log frequency. A side that never drops 3 dB gives None.
+    """
+    if len(frequencies) != len(gains_db) or len(frequencies) < 2:
+        raise MeasureError("frequency and gain lists must match and hold two points")
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequencies must rise")
+    if not frequencies[0] <= reference_hz <= frequencies[-1]:
+        raise MeasureError("reference frequency outside the sweep")
+    reference = _interpolate(frequencies, gains_db, reference_hz)
+    level = reference - 3.0
+    index = next(i for i, f in enumerate(frequencies) if f >= reference_hz)
+    low = high = None
+    for i in range(index, 0, -1):
+        if gains_db[i - 1] < level <= gains_db[i]:
+            low = _crossing(frequencies, gains_db, i - 1, level)
+            break
+    for i in range(max(index - 1, 0), len(frequencies) - 1):
+        if gains_db[i] >= level > gains_db[i + 1]:
+            high = _crossing(frequencies, gains_db, i, level)
+            break
+    return reference, low, high
+
+
+def _interpolate(frequencies, gains, target):
+    for i in range(len(frequencies) - 1):
+        if frequencies[i] <= target <= frequencies[i + 1]:
+            span = math.log(frequencies[i + 1] / frequencies[i])
+            share = math.log(target / frequencies[i]) / span if span else 0.0
+            return gains[i] + share * (gains[i + 1] - gains[i])
+    return gains[-1]
+
+
+def _crossing(frequencies, gains, i, level):
+    share = (level - gains[i]) / (gains[i + 1] - gains[i])
+    return frequencies[i] * (frequencies[i + 1] / frequencies[i]) ** share
+
+
+# ---------------------------------------------------------------------------
+# Worst case over corners
+# ---------------------------------------------------------------------------
+def worst_cases(rows, limits):
+    """Worst value of each figure over corners and samples.
+
+    rows: dicts with 'figure', 'corner' and 'value'. limits: figure -> 'min'
+    or 'max', the side the limit bounds. Returns figure -> (value, corner).
+    """
+    worst = {}
+    for row in rows:
+        try:
+            figure, corner = row["figure"], row["corner"]
+            value = float(row["value"])
+        except (KeyError, TypeError, ValueError):
+            raise MeasureError(f"bad result row: {row!r}") from None
+        if math.isnan(value):
+            raise MeasureError(f"result {figure} at {corner} is not a number")
+        side = limits.get(figure)
+        if side not in ("min", "max"):
+            continue
+        held = worst.get(figure)
+        if held is None or (side == "min" and value < held[0]) or (side == "max" and value > held[0]):
+            worst[figure] = (value, corner)
+    return worst
+
+
+def read_values(path):
+    """Rows of a signoff values.csv."""
+    with open(path, newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if not rows:
+        raise MeasureError(f"{path} holds no rows")
+    return rows
+
+
+# ---------------------------------------------------------------------------
+# Whole-circuit records
+# ---------------------------------------------------------------------------
+def read_columns(text, names):
+    """Columns of an ngspice wrdata file (time, value pairs) by name."""
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != 2 * len(names):
+            raise MeasureError(f"line {number}: {len(fields)} fields, expected {2 * len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number") from None
+    if len(rows) < 3:
+        raise MeasureError("too few rows")
+    columns = {"time": [row[0] for row in rows]}
+    for index, name in enumerate(names):
+        columns[name] = [row[2 * index + 1] for row in rows]
+    times = columns["time"]
+    if any(b <= a for a, b in zip(times, times[1:])):
+        raise MeasureError("time must rise")
+    return columns
+
+
+def edge(times, values, level, rising, after=None):
+    """First time a signal crosses level in the given direction, or None."""
+    for i in range(1, len(times)):
+        if after is not None and times[i] <= after:
+            continue
+        a, b = values[i - 1], values[i]
+        if (rising and a < level <= b) or (not rising and a > level >= b):
+            return times[i - 1] + (level - a) / (b - a) * (times[i] - times[i - 1])
+    return None
+
+
+def windows(times, values, period):
+    """Mean and peak amplitude of each one-period window, by its end time."""
+    step = times[1] - times[0]
+    size = max(int(round(period / step)), 2)
+    ends, means, amplitudes = [], [], []
+    for end in range(size, len(values) + 1):
+        chunk = values[end - size:end]
+        mean = sum(chunk) / size
+        power = sum((value - mean) ** 2 for value in chunk) / size
+        ends.append(times[end - 1])
+        means.append(mean)
+        amplitudes.append(math.sqrt(2 * power))
+    return ends, means, amplitudes
+
+
+def last_outside(ends, values, final, tolerance, relative_db=False):
+    """End time of the last window whose value is outside the band, or None."""
+    last = None
+    for end, value in zip(ends, values):
+        if relative_db:
+            outside = value <= 0 or abs(20 * math.log10(value / final)) > tolerance
+        else:
+            outside = abs(value - final) > tolerance
+        if outside:
+            last = end
+    return last
+
+
+def wake_up(columns, vdd, tone_hz, settle_mv=5.0, band_db=1.0):
+    """Wake-up time, final gain and DC of the differential output.
+
+    columns holds time, out (differential output), head (differential head
+    voltage), pd and rdy on a uniform time grid. The wake-up time runs from
+    pd's fall to the latest of rdy's rise, the end of the last one-period
+    window whose output amplitude is more than band_db from its final value,
+    and the end of the last window whose mean is more than settle_mv from its
+    final value.
+    """
+    times = columns["time"]
+    steps = [b - a for a, b in zip(times, times[1:])]
+    if max(steps) - min(steps) > 1e-3 * steps[0]:
+        raise MeasureError("the record must be on a uniform time grid")
+    released = edge(times, columns["pd"], vdd / 2, rising=False)
+    if released is None:
+        raise MeasureError("pd never falls")
+    ready = edge(times, columns["rdy"], vdd / 2, rising=True, after=released)
+    if ready is None:
+        raise MeasureError("rdy never rises after pd falls")
+    period = 1.0 / tone_hz
+    ends, means, amplitudes = windows(times, columns["out"], period)
+    _, _, head_amplitudes = windows(times, columns["head"], period)
+    final_mean, final_amplitude = means[-1], amplitudes[-1]
+    if final_amplitude <= 0 or head_amplitudes[-1] <= 0:
+        raise MeasureError("no tone at the end of the record")
+    late_amplitude = last_outside(ends, amplitudes, final_amplitude, band_db, relative_db=True)
+    late_mean = last_outside(ends, means, final_mean, settle_mv * 1e-3)
+    latest = max(t for t in (ready, late_amplitude, late_mean) if t is not None)
+    if latest >= ends[-1] - period:
+        raise MeasureError("the output had not settled by the end of the record")
+    return {
+        "t_wake_us": (latest - released) * 1e6,
+        "t_rdy_us": (ready - released) * 1e6,
+        "gain_db": 20 * math.log10(final_amplitude / head_amplitudes[-1]),
+        "out_dc_mv": final_mean * 1e3,
+    }
+
+
+def mean_between(times, values, start, stop):
+    chunk = [v for t, v in zip(times, values) if start <= t <= stop]
+    if not chunk:
+        raise MeasureError(f"no samples between {start} and {stop}")
+    return sum(chunk) / len(chunk)
+
+
+def trim_offsets(columns, vdd, tone_hz):
+    """Output offset at the end of the record and just before the search.
+
+    The raw offset is the mean output over the tone period that ends at the
+    first strobe, with the DAC at midscale.
+    """
+    times = columns["time"]
+    period = 1.0 / tone_hz
+    strobe = edge(times, columns["strobe"], vdd / 2, rising=True)
+    if strobe is None:
+        raise MeasureError("the comparator was never strobed")
+    if times[-1] - times[0] < 2 * period or strobe - times[0] < period:
+        raise MeasureError("record too short")
+    final = mean_between(times, columns["out"], times[-1] - period, times[-1])
+    raw = mean_between(times, columns["out"], strobe - period, strobe)
+    return {"offset_mv": abs(final) * 1e3, "offset_raw_mv": abs(raw) * 1e3,
+            "offset_signed_mv": final * 1e3}
+
+
+def supply_power_mw(columns, span):
+    """Mean supply power over the last span seconds, without head and iref.
+
+    supply is the supply source's own current, negative while it delivers.
+    """
+    times = columns["time"]
+    power = [v * (-i - h - r) for v, i, h, r in
+             zip(columns["vdd"], columns["supply"], columns["ihead"], columns["iref"])]
+    return mean_between(times, power, times[-1] - span, times[-1]) * 1e3
+
+
+def servo_residue_mv(columns, vdd, tone_hz):
+    """First-stage servo error at the first strobe, referred to the output.
+
+    The first-stage error is its differential output at the first strobe less
+    its final mean, and the second stage's gain comes from the tone.
+    """
+    times = columns["time"]
+    period = 1.0 / tone_hz
+    strobe = edge(times, columns["strobe"], vdd / 2, rising=True)
+    if strobe is None:
+        raise MeasureError("the comparator was never strobed")
+    _, _, out_amplitudes = windows(times, columns["out"], period)
+    _, first_means, first_amplitudes = windows(times, columns["first"], period)
+    if first_amplitudes[-1] <= 0:
+        raise MeasureError("no tone at the first stage")
+    gain = out_amplitudes[-1] / first_amplitudes[-1]
+    at_strobe = mean_between(times, columns["first"], strobe - 2e-9, strobe)
+    return (at_strobe - first_means[-1]) * gain * 1e3
