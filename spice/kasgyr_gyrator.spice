@@ -17,12 +17,13 @@ XFIN  fastb fast  vss  vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15
 * ---------------------------------------------------------------------------
 * 2.6 uA tail, g3 = 20 uS
 XMT3  s3    pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=2   L=2.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fast settle, 15 more tails
-XMT3F s3f   pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=0.42 L=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* fast settle, 3.3 times the tail
+XMT3F s3f   pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=6   L=2.5  ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMSF  s3    fastb s3f  vdd  sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* weak inversion at 1.3 uA a side
-XMG3  d3    o1a   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMG4  g     o1b   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
+* Weak inversion at 1.3 uA a side. L = 2 keeps the drain mismatch between
+* d3 and g from moving the null when fast settle raises the tail.
+XMG3  d3    o1a   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMG4  g     o1b   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * Weak inversion at both tails, so the diode moves by only 95 mV when fast
 * settle raises the current, and the long channel keeps the null in place
 * while g stays at vr. At W = 2 the fast-settle null sat 40 mV off at o1.

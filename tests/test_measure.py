@@ -62,36 +62,36 @@ def test_rc_corners_refuse_bad_sweep():
 # Worst case over corners, in both orders
 # ---------------------------------------------------------------------------
 ROWS = [
-    {"figure": "ac.gain_db", "corner": "tt", "value": "26.1"},
-    {"figure": "ac.gain_db", "corner": "ss_hot", "value": "25.2"},
-    {"figure": "noise.en_nv", "corner": "tt", "value": "1.9"},
-    {"figure": "noise.en_nv", "corner": "ss_hot", "value": "2.4"},
+    {"row": "gain", "where": "tt", "value": "26.1"},
+    {"row": "gain", "where": "ss_hot", "value": "25.2"},
+    {"row": "noise", "where": "tt", "value": "1.9"},
+    {"row": "noise", "where": "ss_hot", "value": "2.4"},
 ]
-LIMITS = {"ac.gain_db": "min", "noise.en_nv": "max"}
+LIMITS = {"gain": "min", "noise": "max"}
 
 
 @pytest.mark.parametrize("rows", [ROWS, list(reversed(ROWS))])
 def test_worst_case_both_orders(rows):
     worst = measure.worst_cases(rows, LIMITS)
-    assert worst["ac.gain_db"] == (25.2, "ss_hot")
-    assert worst["noise.en_nv"] == (2.4, "ss_hot")
+    assert worst["gain"] == (25.2, "ss_hot")
+    assert worst["noise"] == (2.4, "ss_hot")
 
 
 def test_worst_case_refuses_garbled_value():
-    rows = ROWS + [{"figure": "ac.gain_db", "corner": "ff_hot", "value": "n/a"}]
+    rows = ROWS + [{"row": "gain", "where": "ff_hot", "value": "n/a"}]
     with pytest.raises(measure.MeasureError):
         measure.worst_cases(rows, LIMITS)
     with pytest.raises(measure.MeasureError):
-        measure.worst_cases([{"figure": "ac.gain_db", "value": "1"}], LIMITS)
+        measure.worst_cases([{"row": "gain", "value": "1"}], LIMITS)
     with pytest.raises(measure.MeasureError):
-        measure.worst_cases([{"figure": "ac.gain_db", "corner": "tt", "value": "nan"}], LIMITS)
+        measure.worst_cases([{"row": "gain", "where": "tt", "value": "nan"}], LIMITS)
 
 
 # ---------------------------------------------------------------------------
 # Noise shares from a raw file
 # ---------------------------------------------------------------------------
 def test_noise_shares_known_answer():
-    with open(os.path.join(CASES, "noise_small.raw")) as handle:
+    with open(os.path.join(CASES, "noise_small_raw.txt")) as handle:
         table = measure.read_raw(handle.read())
     shares = measure.noise_shares(table, {"head": ".xhead.", "pair": ".xpair."})
     # gain^2 = 4e-16 / 1e-18 = 400; head 9e-17 V^2/Hz at the output
@@ -100,7 +100,7 @@ def test_noise_shares_known_answer():
 
 
 def test_noise_shares_refuse_garbled_file():
-    with open(os.path.join(CASES, "noise_small.raw")) as handle:
+    with open(os.path.join(CASES, "noise_small_raw.txt")) as handle:
         text = handle.read()
     with pytest.raises(measure.MeasureError):
         measure.read_raw(text.replace("No. Points: 1", "No. Points: 2"))

@@ -142,26 +142,27 @@ def _crossing(frequencies, gains, i, level):
 # Worst case over corners
 # ---------------------------------------------------------------------------
 def worst_cases(rows, limits):
-    """Worst value of each figure over corners and samples.
+    """Worst value of each row over corners and samples.
 
-    rows: dicts with 'figure', 'corner' and 'value'. limits: figure -> 'min'
-    or 'max', the side the limit bounds. Returns figure -> (value, corner).
+    rows: dicts with 'row', 'where' and 'value', as in signoff's values.csv.
+    limits: row -> 'min' or 'max', the side its limit bounds. Returns
+    row -> (value, where).
     """
     worst = {}
     for row in rows:
         try:
-            figure, corner = row["figure"], row["corner"]
+            name, where = row["row"], row["where"]
             value = float(row["value"])
         except (KeyError, TypeError, ValueError):
             raise MeasureError(f"bad result row: {row!r}") from None
         if math.isnan(value):
-            raise MeasureError(f"result {figure} at {corner} is not a number")
-        side = limits.get(figure)
+            raise MeasureError(f"result {name} at {where} is not a number")
+        side = limits.get(name)
         if side not in ("min", "max"):
             continue
-        held = worst.get(figure)
+        held = worst.get(name)
         if held is None or (side == "min" and value < held[0]) or (side == "max" and value > held[0]):
-            worst[figure] = (value, corner)
+            worst[name] = (value, where)
     return worst
 
 

@@ -1,0 +1,109 @@
+============
+Design notes
+============
+
+Each note records a design failure met while building the first cut, with
+its cause and the fix that went in.
+
+1. Input pair gain limited by the pfet's own output resistance
+==============================================================
+
+The first input pair, a plain pfet_01v8 pair at L = 0.15 with 315 ohm loads,
+gave a first-stage gain of 3.4 in place of 6.3. A pfet_01v8 at L = 0.15 has a
+gm/gds of only 7.7 at tt and 5.2 at ff_hot, so its own output resistance
+(about 390 ohm) sat in parallel with the load. Longer channels raise the
+threshold by 0.1 to 0.15 V, which the tail cannot afford at 1.62 V and
+-20 C. The pair is now cascoded, with the cascode gate taken from a replica
+that follows the tail node, and the cascode at L = 0.18, where gm/gds is
+about 20.
+
+2. Beta multiplier at the pair's length did not hold g1 Rl
+==========================================================
+
+With the beta multiplier's core at the input pair's L = 0.15, the pair's
+g1 Rl moved from 4.8 (ss_cold) to 7.4 (ff_hot), a 3.7 dB spread, because
+drain-induced barrier lowering at that length spoils the square-law
+relation the beta multiplier relies on. At L = 0.5 the spread is 0.4 dB.
+The core now runs at L = 0.5 with a 3.4 kohm res_high_po.
+
+3. Thresholds higher than the plan assumed
+==========================================
+
+The plan's hand estimates took a pfet_01v8 Vsg of 0.65 to 0.75 V. The kit's
+models need 0.78 V at tt and 0.98 V at ss_cold at L = 0.15 and the pair's
+density, and 1.0 to 1.17 V at L = 0.3 to 1. The input pair's wells are tied
+to its common source, the second stage runs at L = 0.18 with its wells on its
+tail, and the gyrator and the DAC switches use pfet_01v8_lvt where a
+standard device could not turn on within the headroom.
+
+4. Wide mirror fingers carried less than their share
+====================================================
+
+A W = 20 L = 1 pfet on pbias carried about 15% less than five W = 4 L = 1
+units at the same gate voltage, from narrow-width effects in the unit. The
+second stage's tail and the bias generator's output diode are built from
+W = 4 units with m copies.
+
+5. The kit's poly resistors ignore m and mult
+=============================================
+
+The first head bias DAC used one res_high_po per bit with m set to the
+bit's weight, and gave 2 mA in place of 8 mA. The kit's resistor
+subcircuits ignore both m and mult, so every bit now has separate unit
+resistors.
+
+6. pfet switch on the iref node did not conduct
+===============================================
+
+The second stage's DAC filter bypass was a lone pfet between the filtered
+gate and iref. iref sits near 0.64 V, so the switch had almost no
+overdrive. The DAC current then settled with the filter's 3 us time
+constant, and the output drifted by 55 mV after the trim. The bypass is now
+a transmission gate.
+
+7. Integrator reset too weak to charge Cg within the Start phase
+================================================================
+
+The integrator reset connected Cg to a replica diode carrying 1.3 uA, which
+would take about 4 us to charge 6.9 pF to its 0.5 V level. At hold release
+g sat 0.4 V below the reference, the transconductor saturated and the
+servo took more than 2 us to recover. The replica now carries twenty times
+the current in twenty times the width, the reset switch acts on the
+capacitor's own node, and the bias generator's output branch carries 0.1 mA
+so that pbias slews its 15 pF of tail gates within 0.2 us of the pd fall.
+
+8. Fast settle moved the servo's null
+=====================================
+
+With the T3/T4 mirror at W = 2, the sixteen-fold fast-settle tail pushed
+the mirror into strong inversion, and the Vds mismatch between its diode
+and the integrator node put the fast-settle null 40 mV off at the first
+stage's output. When fast settle ended the servo had to move x by 8 mV at
+its slow rate. The mirror now runs in weak inversion at W = 20 in both
+modes. A smaller shift remains, from the channel-length modulation of
+T3/T4 themselves.
+
+9. Comparator latch metastable at the operating point
+=====================================================
+
+The comparator's SR latch settles with both outputs at mid-supply in an
+operating-point solution, and ngspice then needs gmin stepping. The
+whole-circuit benches start with pd high, from a transient, so the latch
+resolves there.
+
+10. Co-simulation sees no reset at time zero
+============================================
+
+ngspice hands Icarus the pin levels before its processes start, so a pd
+that is high from time zero makes no edge in the controller. The
+controller resets on the first clk edge instead, 10 ns into the run. Every
+whole-circuit bench runs clk from the start.
+
+11. Stock flow's port buffers
+=============================
+
+The stock flow's buffer_ports picked the delay cell clkdlybuf4s18_1 for all
+13 port buffers, which cost about 1 ns at the slow corner and made the hold
+repair add delay gates on comp. The flow now names buf_2 for the port
+buffers, and comp carries a minimum input delay of 0.5 ns, which it cannot
+beat because the strobe register and the comparator come first.
