@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ss_hot ff_hot
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables test pytest signoff clean
+.PHONY: all build tables test pytest signoff results clean
 
 # Main job: the whole circuit at the typical corner
 all: build
@@ -37,3 +37,8 @@ signoff: build
 
 clean:
 	rm -rf build
+
+# README and datasheet tables from the last sign-off run
+results:
+	python3 tools/results.py build/signoff/kasgyr/spec/values.csv signoff/kasgyr.limits.toml \
+	    README.md --rst doc/results.inc

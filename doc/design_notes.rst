@@ -80,8 +80,13 @@ the mirror into strong inversion, and the Vds mismatch between its diode
 and the integrator node put the fast-settle null 40 mV off at the first
 stage's output. When fast settle ended the servo had to move x by 8 mV at
 its slow rate. The mirror now runs in weak inversion at W = 20 in both
-modes. A smaller shift remains, from the channel-length modulation of
-T3/T4 themselves.
+modes, and T3/T4 run at L = 2, which cut the shift to a few mV. A smaller
+shift still remains. In five-seed trim runs at tt, a sixteen-fold or
+five-fold boost left one seed a full DAC step off (13.3 mV), while no boost
+left every seed within half a step (10.8 mV at most). At ss_hot the boost
+made no difference (15.2 mV at most either way). The boost is now 3.3
+times, which keeps the damping path of Rz for a servo that starts from a
+large first-stage offset, and the design review records the case.
 
 9. Comparator latch metastable at the operating point
 =====================================================

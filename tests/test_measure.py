@@ -67,7 +67,7 @@ ROWS = [
     {"row": "noise", "where": "tt", "value": "1.9"},
     {"row": "noise", "where": "ss_hot", "value": "2.4"},
 ]
-LIMITS = {"gain": "min", "noise": "max"}
+LIMITS = {"gain": (24.0, 28.0), "noise": (None, 3.0)}
 
 
 @pytest.mark.parametrize("rows", [ROWS, list(reversed(ROWS))])
@@ -75,6 +75,19 @@ def test_worst_case_both_orders(rows):
     worst = measure.worst_cases(rows, LIMITS)
     assert worst["gain"] == (25.2, "ss_hot")
     assert worst["noise"] == (2.4, "ss_hot")
+
+
+TWO_SIDED = [
+    {"row": "gain", "where": "ss_cold", "value": "27.5"},
+    {"row": "gain", "where": "ff_hot", "value": "24.9"},
+    {"row": "gain", "where": "tt", "value": "26.0"},
+]
+
+
+@pytest.mark.parametrize("rows", [TWO_SIDED, list(reversed(TWO_SIDED))])
+def test_worst_case_takes_the_nearer_bound(rows):
+    assert measure.worst_cases(rows, {"gain": (24.0, 28.0)})["gain"] == (27.5, "ss_cold")
+    assert measure.worst_cases(rows, {"gain": (24.5, 28.0)})["gain"] == (24.9, "ff_hot")
 
 
 def test_worst_case_refuses_garbled_value():

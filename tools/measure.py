@@ -145,8 +145,9 @@ def worst_cases(rows, limits):
     """Worst value of each row over corners and samples.
 
     rows: dicts with 'row', 'where' and 'value', as in signoff's values.csv.
-    limits: row -> 'min' or 'max', the side its limit bounds. Returns
-    row -> (value, where).
+    limits: row -> (low, high), either of them None. The worst value is the
+    one with the least margin to a bound, so a row bounded on both sides
+    takes whichever end comes nearer. Returns row -> (value, where).
     """
     worst = {}
     for row in rows:
@@ -157,13 +158,17 @@ def worst_cases(rows, limits):
             raise MeasureError(f"bad result row: {row!r}") from None
         if math.isnan(value):
             raise MeasureError(f"result {name} at {where} is not a number")
-        side = limits.get(name)
-        if side not in ("min", "max"):
+        if name not in limits:
             continue
+        low, high = limits[name]
+        if low is None and high is None:
+            continue
+        margin = min(value - low if low is not None else math.inf,
+                     high - value if high is not None else math.inf)
         held = worst.get(name)
-        if held is None or (side == "min" and value < held[0]) or (side == "max" and value > held[0]):
-            worst[name] = (value, where)
-    return worst
+        if held is None or margin < held[2]:
+            worst[name] = (value, where, margin)
+    return {name: (value, where) for name, (value, where, _) in worst.items()}
 
 
 def read_values(path):

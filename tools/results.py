@@ -4,7 +4,7 @@
 # ---------------------------------------------------------------------------
 """Write the results table of README.md from signoff's values.csv.
 
-Usage: results.py VALUES_CSV LIMITS_TOML README [--run TEXT]
+Usage: results.py VALUES_CSV LIMITS_TOML README [--run TEXT] [--rst FILE]
 The table between the two marker lines of README is replaced.
 """
 import argparse
@@ -20,17 +20,13 @@ END = "<!-- results end -->"
 
 
 def table(rows, specs, run):
-    limits = {}
-    for spec in specs:
-        if "min" in spec and "max" not in spec:
-            limits[spec["name"]] = "min"
-        elif "max" in spec:
-            limits[spec["name"]] = "max"
+    limits = {spec["name"]: (spec.get("min"), spec.get("max")) for spec in specs}
     worst = measure.worst_cases(rows, limits)
     netlists = {row["row"]: row.get("netlist", "") for row in rows}
     lines = [f"Figures from `{run}`, worst over the corners and samples that each row names.", "",
              "| Row | Limit | Worst | Where | Netlist | Status |",
              "|---|---|---|---|---|---|"]
+    entries = []
     for spec in specs:
         name = spec["name"]
         unit = spec.get("unit", "")
@@ -41,11 +37,11 @@ def table(rows, specs, run):
             bounds.append(f"≤ {spec['max']}")
         limit = " and ".join(bounds) + (f" {unit}" if bounds and unit else "") if bounds else "printed"
         if name not in worst:
-            shown = [r for r in rows if r["row"] == name]
+            shown = sorted(((float(r["value"]), r["where"]) for r in rows if r["row"] == name), reverse=True)
             if shown:
-                value, where = float(shown[0]["value"]), shown[0]["where"]
+                value, where = shown[0]
             else:
-                lines.append(f"| {name} | {limit} | not measured | | | open |")
+                entries.append((name, limit, "not measured", "", "", "open"))
                 continue
         else:
             value, where = worst[name]
@@ -54,8 +50,21 @@ def table(rows, specs, run):
         status = "stretch" if spec.get("stretch") else ("met" if met else "missed")
         if spec.get("stretch"):
             status += ", met" if met and bounds else (", missed" if bounds else "")
-        lines.append(f"| {name} | {limit} | {value:.4g} {unit} | {where} | {netlists.get(name, '')} | {status} |")
-    return "\n".join(lines)
+        entries.append((name, limit, f"{value:.4g} {unit}".strip(), where, netlists.get(name, ""), status))
+    return lines, entries
+
+
+def markdown(lines, entries):
+    return "\n".join(lines + ["| " + " | ".join(entry) + " |" for entry in entries])
+
+
+def restructured(entries, run):
+    lines = [f"Figures from ``{run}``, worst over the corners and samples that each row names.", "",
+             ".. list-table::", "   :header-rows: 1", ""]
+    for entry in [("Row", "Limit", "Worst", "Where", "Netlist", "Status")] + list(entries):
+        lines.append(f"   * - {entry[0]}")
+        lines.extend(f"     - {field}" for field in entry[1:])
+    return "\n".join(lines) + "\n"
 
 
 def main():
@@ -64,6 +73,7 @@ def main():
     parser.add_argument("limits")
     parser.add_argument("readme")
     parser.add_argument("--run", default="signoff run signoff/kasgyr.toml")
+    parser.add_argument("--rst", help="also write the table as reStructuredText to this file")
     args = parser.parse_args()
     try:
         rows = measure.read_values(args.values)
@@ -77,8 +87,13 @@ def main():
         sys.exit(f"results: {args.readme} lacks the marker lines")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
+    lines, entries = table(rows, specs, args.run)
     with open(args.readme, "w") as handle:
-        handle.write(head + BEGIN + "\n" + table(rows, specs, args.run) + "\n" + END + tail)
+        handle.write(head + BEGIN + "\n" + markdown(lines, entries) + "\n" + END + tail)
+    if args.rst:
+        with open(args.rst, "w") as handle:
+            handle.write(".. Written by tools/results.py from a sign-off run's values.csv.\n\n")
+            handle.write(restructured(entries, args.run))
 
 
 if __name__ == "__main__":

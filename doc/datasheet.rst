@@ -1,0 +1,171 @@
+=====================================
+kasgyr read preamplifier — datasheet
+=====================================
+
+1. Description
+==============
+
+kasgyr is the read preamplifier of a hard-disk-drive preamp chip, a hard
+macro on SKY130 at 1.8 V. It biases a 41 ohm single-stripe MR head with a
+4-bit programmable current and amplifies the head's differential signal by
+26 dB. Its input pair is a cascoded, symmetrical pfet_01v8 pair. One gate
+sits on the head's hn terminal, the other (x) on a single 30 pF
+cap_mim_m3_1 coupling capacitor from hp, and a three-pair gm-C gyrator
+copies hn's DC onto x. At signal frequencies the gyrator is an inductor of
+about 3 mH between x and hn, so the coupling capacitor, the inductor and the
+damping resistor form a second-order high-pass at about 0.5 MHz. The same
+loop is the first stage's DC servo.
+
+A resistively loaded second stage with a 5-bit current-steering offset DAC
+drives the outputs. A StrongARM comparator on the outputs lets the
+controller trim the offset by successive approximation at the end of every
+wake-up. A beta-multiplier bias on res_high_po sets the amplifier's
+currents, so the gain follows the ratio of poly resistors. The head current
+and the DAC are mirrored from the host's 20 uA reference.
+
+2. Pins
+=======
+
+The macro has the following pins.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Function
+   * - vdd, vss
+     - supply
+     - 1.62 to 1.98 V, one supply for analog and logic
+   * - hp, hn
+     - analog
+     - head terminals; head current flows from hp to hn
+   * - outp, outn
+     - analog out
+     - differential output, each loaded by 0.5 pF
+   * - iref
+     - analog in
+     - 20 uA reference sunk by the host; stays on in power-down
+   * - imr[3:0]
+     - digital in
+     - head current code, 0.667 mA a step; change only while pd is high
+   * - pd
+     - digital in
+     - power-down, high is off; its fall starts the wake-up
+   * - clk
+     - digital in
+     - 50 MHz controller clock
+   * - rdy
+     - digital out
+     - high once the wake-up and trim are done
+
+3. Operating conditions
+=======================
+
+The figures of section 4 hold under the conditions below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+   * - Supply
+     - 1.62 to 1.98 V
+   * - Temperature
+     - -20 to 85 C
+   * - Head
+     - 41 ohm, 1 pF from each terminal to ground, 8 mA (code 12)
+   * - Output load
+     - 0.5 pF on each output
+   * - Corners simulated
+     - tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C),
+       ss_hot (1.62 V, 85 C, high R and C), ff_hot (1.98 V, 85 C, low R and C)
+
+4. Characteristics
+==================
+
+The table below gives each figure's worst value over the corners, and over
+five mismatch seeds where the row names them. Every figure comes from the
+schematic netlists, with estimated wire loads, in the sign-off run named in
+section 7. None comes from an extracted layout or from the model yet.
+
+.. include:: results.inc
+
+5. Wake-up and trim
+===================
+
+The controller counts cycles of the 50 MHz clock from the synchronised fall
+of pd. Its clock is gated off while pd is high and after rdy rises.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Phase
+     - Cycles
+     - Time from pd's fall
+     - Action
+   * - Start
+     - 30
+     - 0.03 to 0.63 us
+     - bias starts; iref filters bypassed; x held on hn; integrator reset
+   * - Fast settle
+     - 30
+     - 0.63 to 1.23 us
+     - filter bypass opens one cycle before hold; integrator tail raised
+       3.3 times
+   * - Settle
+     - 50
+     - 1.23 to 2.23 us
+     - servo at its normal bandwidth
+   * - Search
+     - 15
+     - 2.23 to 2.53 us
+     - five SAR steps of three cycles (set, strobe, read)
+   * - Round
+     - 1
+     - 2.53 us
+     - half-step cell on, rdy rises
+
+The wake-up time runs from pd's fall to the latest of rdy's rise, the end of
+the last 20 MHz period whose output amplitude is more than 1 dB from its
+final value, and the end of the last period whose mean is more than 5 mV
+from its final value.
+
+6. Blocks
+=========
+
+The circuit has six analog blocks and one controller.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Contents
+   * - kasgyr_biasgen
+     - beta multiplier at L = 0.5 on a 3.4 kohm res_high_po, start-up, power-down
+   * - kasgyr_headbias
+     - iref diode, 4-bit pfet DAC into hp, nfet sink from hn with a slice
+       driven by a one-stage OTA that holds the head's common mode at 0.6 V
+   * - kasgyr_inpair
+     - cascoded pfet_01v8 pair, 3 mA tail, 356 ohm res_high_po loads
+   * - kasgyr_gyrator
+     - T3/T4 integrator into 6.9 pF, T5/T6 into x, 8.2 kohm damping resistor,
+       hold and reset switches, fast-settle tail
+   * - kasgyr_stage2
+     - pfet pair with 0.9 kohm loads, 5-bit DAC and half-step cell from iref
+   * - kasgyr_comp
+     - pfet-input StrongARM with an SR latch
+   * - kasgyr_ctrl
+     - wake-up sequencer and SAR search (rtl/kasgyr_ctrl.sv)
+
+7. Verification status
+======================
+
+The figures of section 4 come from ``signoff run signoff/kasgyr.toml`` on the
+schematic netlists. The controller's testbench and reset test ran in Icarus,
+and its layout came from OpenROAD's stock flow with a 5% derate. The core
+layout, its extraction, the Verilog-A model and the planted faults are not
+built yet, and stand in the pending list of the sign-off configuration.
+Noise is an estimate from .noise, which ngspice's clocked circuits do not
+change. The power-down current adds the controller's leakage as an estimate
+from the kit's ff_100C_1v95 Liberty, because the controller runs in Icarus.
