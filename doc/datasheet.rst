@@ -112,7 +112,7 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
      - 30
      - 0.63 to 1.23 us
      - filter bypass opens one cycle before hold; integrator tail raised
-       3.3 times
+       four times
    * - Settle
      - 50
      - 1.23 to 2.23 us

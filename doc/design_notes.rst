@@ -79,14 +79,16 @@ With the T3/T4 mirror at W = 2, the sixteen-fold fast-settle tail pushed
 the mirror into strong inversion, and the Vds mismatch between its diode
 and the integrator node put the fast-settle null 40 mV off at the first
 stage's output. When fast settle ended the servo had to move x by 8 mV at
-its slow rate. The mirror now runs in weak inversion at W = 20 in both
-modes, and T3/T4 run at L = 2, which cut the shift to a few mV. A smaller
-shift still remains. In five-seed trim runs at tt, a sixteen-fold or
-five-fold boost left one seed a full DAC step off (13.3 mV), while no boost
-left every seed within half a step (10.8 mV at most). At ss_hot the boost
-made no difference (15.2 mV at most either way). The boost is now 3.3
-times, which keeps the damping path of Rz for a servo that starts from a
-large first-stage offset, and the design review records the case.
+its slow rate, and the trim stored the transient (22 mV after trim at tt).
+The mirror now runs in weak inversion at W = 20 in both modes and T3/T4 run
+at L = 2, which cut the shift to a few mV. Five-seed trim runs at tt, with
+T3/T4 still at L = 1, gave at most 13.3 mV after trim with a four-fold
+tail in fast settle and 10.8 mV with none. At ss_hot both gave 15.2 mV.
+The fast-settle tail is now four times the normal one, which keeps the
+faster start for a large first-stage offset at a small null shift. The
+servo residue at the first strobe is still 4 to 7 mV at the output, above
+the 1 mV that the plan's offset budget allows, while the trimmed offset
+meets its limit at every corner and seed.
 
 9. Comparator latch metastable at the operating point
 =====================================================

@@ -40,8 +40,11 @@ Row names are those of the sign-off configuration.
        first-stage offset, which the trim stores.
      - high
      - Fast settle raises the T3/T4 tail and so the integrator's gain, and
-       Rz in series with Cg damps it.
-     - row offset with seeds at ss_hot; figure wakeup.servo_residue_mv
+       Rz in series with Cg damps it. The residue at the first strobe is 4
+       to 7 mV at the output in the first cut, above the plan's 1 mV, while
+       the trimmed offset meets its limit.
+     - row offset with seeds at every corner; figure
+       wakeup.servo_residue_mv
    * - DR4
      - DAC span at ss_cold and step at ff_hot, with the DAC biased from the
        beta multiplier.
@@ -94,7 +97,8 @@ Row names are those of the sign-off configuration.
      - high
      - Damping by Rz in series with Cg, which carries no steady current.
        Fast settle ends 1.02 us before the first strobe. The T3/T4 mirror
-       runs in weak inversion in both modes, which cut the null shift from
-       40 mV to a few mV at the first stage's output.
+       runs in weak inversion in both modes and T3/T4 at L = 2, which cut
+       the null shift from 40 mV to a few mV at the first stage's output,
+       and the fast-settle tail is four times the normal one.
      - row offset with seeds at every corner; figure
        wakeup.servo_residue_mv

@@ -4,7 +4,7 @@
 * T3/T4 and T5/T6 run in weak inversion without degeneration. Their tails
 * come from pbias, so g3 and g5 follow 1/R like the pair's gm, and an offset
 * that does not scale with the tail keeps the servo's null in place when fast
-* settle raises the T3/T4 tail sixteen times. The transconductor's output xg
+* settle raises the T3/T4 tail four times. The transconductor's output xg
 * is a port of its own so that a loop probe can sit between it and x.
 .subckt kasgyr_gyrator vdd vss o1a o1b xg x hn pbias hold fast
 
@@ -17,7 +17,7 @@ XFIN  fastb fast  vss  vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15
 * ---------------------------------------------------------------------------
 * 2.6 uA tail, g3 = 20 uS
 XMT3  s3    pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=2   L=2.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
-* fast settle, 3.3 times the tail
+* fast settle, four times the tail
 XMT3F s3f   pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=6   L=2.5  ad=1.74 as=1.74 pd=12.6 ps=12.6
 XMSF  s3    fastb s3f  vdd  sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Weak inversion at 1.3 uA a side. L = 2 keeps the drain mismatch between
