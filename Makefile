@@ -40,5 +40,5 @@ clean:
 
 # README and datasheet tables from the last sign-off run
 results:
-	python3 tools/results.py build/signoff/kasgyr/spec/values.csv signoff/kasgyr.limits.toml \
-	    README.md --rst doc/results.inc
+	python3 tools/results.py build/signoff/kasgyr/spec/values.csv README.md \
+	    signoff/kasgyr.limits.toml signoff/kasgyr.toml --rst doc/results.inc

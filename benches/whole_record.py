@@ -23,7 +23,7 @@ def main():
         if sys.argv[1] == "wakeup":
             figures = measure.wake_up(columns, vdd, TONE_HZ)
             figures["p_active_mw"] = measure.supply_power_mw(columns, 1e-6)
-            figures["servo_residue_mv"] = measure.servo_residue_mv(columns, vdd, TONE_HZ)
+            figures["servo_residue_mv"] = abs(measure.servo_residue_mv(columns, vdd, TONE_HZ))
             hold = measure.edge(columns["time"], columns["hold"], vdd / 2, rising=False)
             if hold is None:
                 raise measure.MeasureError("hold never opens")

@@ -102,3 +102,32 @@ Row names are those of the sign-off configuration.
        and the fast-settle tail is four times the normal one.
      - row offset with seeds at every corner; figure
        wakeup.servo_residue_mv
+
+Changes since the review
+========================
+
+The first cut departs from the reviewed plan in the points below. They have
+not yet had a review of their own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Change
+     - Reason
+   * - Cascoded input pair, cascodes at L = 0.18 biased from a replica of
+       the tail node
+     - A pfet_01v8 at L = 0.15 has gm/gds of 5 to 11, which alone held the
+       first stage to a gain of 3.4.
+   * - T3/T4 and T5/T6 in weak inversion without degeneration resistors,
+       tails from pbias
+     - The split tails' mismatch across R3 moved the servo's null between
+       the two fast-settle modes. In weak inversion gm follows the
+       beta multiplier's 1/R.
+   * - Damping of fast settle by Rz in series with Cg, no proportional path
+     - A proportional path carries a steady current that steps x when fast
+       settle ends.
+   * - Wake-up counts 30, 30 fast, 50, 15 and 1 cycles, rdy at 2.53 us
+     - Fast settle ends 1.02 us before the first strobe.
+   * - Beta multiplier core at L = 0.5 on 3.4 kohm
+     - At the pair's L = 0.15 the gain spread 3.7 dB over corners.

@@ -47,82 +47,75 @@ def header(corner):
     return "\n".join(lines), vdd
 
 
-def run(deck):
+def simulate(deck, outputs):
+    """Run a deck in a scratch folder and return the rows of each output file."""
     with tempfile.TemporaryDirectory() as work:
         path = os.path.join(work, "run.sp")
         with open(path, "w") as handle:
             handle.write(deck)
-        done = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True, timeout=600)
+        done = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
         if done.returncode != 0:
-            sys.exit(f"ngspice failed:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
-        table = os.path.join(work, "out.txt")
-        if not os.path.exists(table):
-            sys.exit(f"ngspice wrote no table:\n{done.stdout[-2000:]}")
-        with open(table) as handle:
-            return [line.split() for line in handle if line.strip()]
+            sys.exit(f"ngspice failed:\n{done.stdout[-3000:]}\n{done.stderr[-2000:]}")
+        tables = []
+        for name in outputs:
+            table = os.path.join(work, name)
+            if not os.path.exists(table):
+                sys.exit(f"ngspice wrote no {name}:\n{done.stdout[-3000:]}")
+            with open(table) as handle:
+                tables.append([line.split() for line in handle if line.strip()])
+        return tables
 
 
 def device_table(corner, kind):
     head, _ = header(corner)
     sign = 1 if kind == "nfet" else -1
     area = f"ad={WIDTH*0.29} as={WIDTH*0.29} pd={2*WIDTH+0.58} ps={2*WIDTH+0.58}"
-    instances, saves = [], []
-    for index, length in enumerate(LENGTHS):
-        instances.append(f"XM{index} d g 0 0 sky130_fd_pr__{kind}_01v8 W={WIDTH} L={length} {area}")
+    instances = [f"XM{index} d g 0 0 sky130_fd_pr__{kind}_01v8 W={WIDTH} L={length} {area}"
+                 for index, length in enumerate(LENGTHS)]
+
+    # Device vectors must be saved by name before the sweep
+    saves = [".save v(g)"]
+    sweeps = []
+    for index in range(len(LENGTHS)):
+        model = f"@m.xm{index}.msky130_fd_pr__{kind}_01v8"
+        saves.append(f".save {model}[id] {model}[gm] {model}[gds] {model}[cgg]")
+        sweeps.append(f"""dc Vg 0 {sign*1.2} {sign*0.01}
+let vgs = abs(v(g))
+let idd = abs({model}[id])
+let gm = {model}[gm]
+let gds = {model}[gds]
+let cgg = abs({model}[cgg])
+wrdata out{index}.txt vgs idd gm gds cgg""")
     deck = f"""gm/ID table
 {head}
 .options num_threads=1
 Vd d 0 {sign*VDS}
 Vg g 0 0
 {chr(10).join(instances)}
+{chr(10).join(saves)}
 .control
+{chr(10).join(sweeps)}
+quit
+.endc
+.end
 """
+    tables = simulate(deck, [f"out{index}.txt" for index in range(len(LENGTHS))])
     rows = []
-    for index, length in enumerate(LENGTHS):
-        model = f"m.xm{index}.msky130_fd_pr__{kind}_01v8"
-        deck += f"""
-dc Vg 0 {sign*1.2} {sign*0.01}
-let vgs = abs(v(g))
-let idd = abs(@{model}[id])
-let gm = @{model}[gm]
-let gds = @{model}[gds]
-let cgg = abs(@{model}[cgg])
-wrdata out{index}.txt vgs idd gm gds cgg
-"""
-    deck += "\nquit\n.endc\n.end\n"
-    # ngspice's save of device internals needs the vectors named before the run
-    saved = ".save v(g)\n" + "\n".join(
-        f".save @m.xm{i}.msky130_fd_pr__{kind}_01v8[id] @m.xm{i}.msky130_fd_pr__{kind}_01v8[gm] "
-        f"@m.xm{i}.msky130_fd_pr__{kind}_01v8[gds] @m.xm{i}.msky130_fd_pr__{kind}_01v8[cgg]"
-        for i in range(len(LENGTHS)))
-    deck = deck.replace(".control", saved + "\n.control", 1)
-    with tempfile.TemporaryDirectory() as work:
-        path = os.path.join(work, "run.sp")
-        with open(path, "w") as handle:
-            handle.write(deck)
-        done = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True, timeout=600)
-        if done.returncode != 0:
-            sys.exit(f"ngspice failed:\n{done.stdout[-3000:]}\n{done.stderr[-2000:]}")
-        for index, length in enumerate(LENGTHS):
-            name = os.path.join(work, f"out{index}.txt")
-            if not os.path.exists(name):
-                sys.exit(f"ngspice wrote no table for L={length}:\n{done.stdout[-3000:]}")
-            with open(name) as handle:
-                for line in handle:
-                    fields = line.split()
-                    if len(fields) < 10:
-                        continue
-                    vgs, idd, gm, gds, cgg = (float(fields[k]) for k in (1, 3, 5, 7, 9))
-                    if idd <= 0 or gm <= 0:
-                        continue
-                    rows.append({
-                        "L_um": length,
-                        "vgs_V": round(vgs, 4),
-                        "id_per_w_uA_um": idd / WIDTH * 1e6,
-                        "gm_id_per_V": gm / idd,
-                        "gm_gds": gm / gds if gds > 0 else float("inf"),
-                        "ft_GHz": gm / (2 * 3.14159265 * cgg) / 1e9 if cgg > 0 else 0.0,
-                    })
+    for length, table in zip(LENGTHS, tables):
+        for fields in table:
+            if len(fields) < 10:
+                continue
+            vgs, idd, gm, gds, cgg = (float(fields[k]) for k in (1, 3, 5, 7, 9))
+            if idd <= 0 or gm <= 0:
+                continue
+            rows.append({
+                "L_um": length,
+                "vgs_V": round(vgs, 4),
+                "id_per_w_uA_um": idd / WIDTH * 1e6,
+                "gm_id_per_V": gm / idd,
+                "gm_gds": gm / gds if gds > 0 else float("inf"),
+                "ft_GHz": gm / (2 * 3.14159265 * cgg) / 1e9 if cgg > 0 else 0.0,
+            })
     return rows
 
 
@@ -154,7 +147,7 @@ quit
 .end
 """
     rows = []
-    for fields in run(deck):
+    for fields in simulate(deck, ["out.txt"])[0]:
         load, fall, rise = (float(v) for v in fields[:3])
         rows.append({"load_fF": load, "fall_ps": fall * 1e12, "rise_ps": rise * 1e12})
     return rows

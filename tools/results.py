@@ -4,7 +4,8 @@
 # ---------------------------------------------------------------------------
 """Write the results table of README.md from signoff's values.csv.
 
-Usage: results.py VALUES_CSV LIMITS_TOML README [--run TEXT] [--rst FILE]
+Usage: results.py VALUES_CSV README CONFIG_TOML... [--run TEXT] [--rst FILE]
+Rows come from every [[spec]] of the listed configuration files.
 The table between the two marker lines of README is replaced.
 """
 import argparse
@@ -70,15 +71,17 @@ def restructured(entries, run):
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("values")
-    parser.add_argument("limits")
     parser.add_argument("readme")
+    parser.add_argument("configs", nargs="+")
     parser.add_argument("--run", default="signoff run signoff/kasgyr.toml")
     parser.add_argument("--rst", help="also write the table as reStructuredText to this file")
     args = parser.parse_args()
     try:
         rows = measure.read_values(args.values)
-        with open(args.limits, "rb") as handle:
-            specs = tomllib.load(handle).get("spec", [])
+        specs = []
+        for config in args.configs:
+            with open(config, "rb") as handle:
+                specs.extend(tomllib.load(handle).get("spec", []))
         with open(args.readme) as handle:
             text = handle.read()
     except (OSError, tomllib.TOMLDecodeError, measure.MeasureError) as error:

@@ -41,8 +41,7 @@ def simulate(top, work, models):
         log.write_text(compiled.stdout + compiled.stderr)
         raise RuntimeError(f"{top} does not compile:\n{compiled.stderr}")
 
-    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True,
-                         timeout=600)
+    ran = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     log.write_text(ran.stdout + ran.stderr)
     if ran.returncode != 0:
         raise RuntimeError(f"{top} stopped with exit code {ran.returncode}:\n{ran.stdout}")

@@ -13,24 +13,26 @@ offset with a current DAC and a StrongARM comparator.
 ## Block diagram
 
 ```
-            iref   imr[3:0]                 pd     clk
-              |       |                      |      |
-         +----v-------v----+           +-----v------v------+
-         |  head bias      |           |  controller       |---> rdy
-         |  DAC, sink, CM  |           |  (SystemVerilog)  |
-         +--+----------+---+           +--+--+--+--+--+----+
-            |          |        hold, fast|  |  |  |  |dac, half, strobe
-   hp ------+--||--x   |                  |  |  |  |  |
-      head     Cc  |   |                  |  |  |  |  |
-   hn ------+------|---+                  |  |  |  |  |
-            |  +---v---v--+   +-------+   |  |  |  |  |
-            |  | pfet pair|-->|second |---------------+--> outp
-            |  | cascoded |   |stage  |---------------+--> outn
-            |  +----^-----+   |+ DAC  |<--------------+    |
-            |       |  o1     +-------+            +--v----v--+
-            |  +----+------+                       |comparator|--> comp
-            +->| gyrator   |  (T3/T4 -> Cg -> T5/T6 -> x)     |
-               +-----------+  beta-multiplier bias: pbias      
+            iref, imr[3:0]                            pd, clk
+                  |                                      |
+           +------v------+                        +------v------+
+           |  head bias  |                        | controller  |---> rdy
+           +--+-------+--+                        +--+-------+--+
+              |       |                  hold, fast  |       | dac, half, strobe
+   hp o-------+---||--|--- x ---+                    |       |
+      head        Cc  |         |                    |       |
+   hn o---------------+------+  |                    |       |
+                      |      |  |                    |       |
+                      |   +--v--v---------+      +---v-------v---+
+                      |   | input pair    |----->| second stage  |--o outp
+                      |   | (cascoded)    |  o1  | + offset DAC  |--o outn
+                      |   +------+--------+      +-------+-------+
+                      |          | o1                    |
+                      |   +------v--------+      +-------v-------+
+                      +-->| gyrator       |      | comparator    |---> comp
+                          | (drives x)    |      +---------------+
+                          +---------------+
+                     bias: beta multiplier on res_high_po (pbias)
 ```
 
 ## Results
