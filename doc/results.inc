@@ -149,3 +149,9 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - tt
      - configured
      - met
+   * - servo_residue
+     - ≤ 1.0 mV
+     - 6.707 mV
+     - ss_cold
+     - schematic
+     - missed

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # measure.py    measurements on ngspice results and sign-off tables
 # ---------------------------------------------------------------------------
-"""Noise shares from an ngspice ASCII raw file, -3 dB corners of a sampled
-response, and worst-case picking over corners from signoff's values.csv."""
 import csv
 import math
 import re

@@ -37,11 +37,14 @@ offset with a current DAC and a StrongARM comparator.
 
 ## Results
 
-The figures below come from the sign-off run named above the table, on
-schematic netlists (no block is drawn yet), at the specification's corners
-tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot
-(1.98 V, 85 C). Rows not yet met stand in [signoff/pending](signoff/pending)
-with their reasons.
+The figures below come from the sign-off run that `make test` made on a
+clean clone with an empty HOME, on schematic netlists (no block is drawn yet),
+at the specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
+ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with five mismatch seeds
+for the offset rows and ten for CMRR. That CI run took 755 s on 8 cores.
+Its verdict was SIGNOFF OPEN, so the design is not signed off. Rows not yet
+met stand in [signoff/pending](signoff/pending) with their reasons. servo_residue is a row of the project's own configuration, for a
+case of the design review.
 
 <!-- results begin: written by tools/results.py -->
 Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and samples that each row names.
@@ -71,6 +74,7 @@ Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and sampl
 | flow_setup | ≥ 0.0 ns | 7.452 ns | tt | configured | met |
 | flow_hold | ≥ 0.0 ns | 0.149 ns | tt | configured | met |
 | flow_route | ≤ 0 | 0 | tt | configured | met |
+| servo_residue | ≤ 1.0 mV | 6.707 mV | ss_cold | schematic | missed |
 <!-- results end -->
 
 ## Tools
