@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ss_hot ff_hot
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables test pytest signoff results clean
+.PHONY: all build tables test pytest signoff results plots clean
 
 # Main job: the whole circuit at the typical corner
 all: build
@@ -42,3 +42,7 @@ clean:
 results:
 	python3 tools/results.py build/signoff/kasgyr/spec/values.csv README.md \
 	    signoff/kasgyr.limits.toml signoff/kasgyr.toml --rst doc/results.inc
+
+# Datasheet curves from the last sign-off run (needs matplotlib)
+plots:
+	python3 tools/plots.py build/signoff/kasgyr/spec doc

@@ -91,6 +91,14 @@ section 7. None comes from an extracted layout or from the model yet.
 
 .. include:: results.inc
 
+The gain at the four corners is shown below, from the ac bench of the same
+run. The low corner follows the gyrator's f0, and ff_hot has the least
+gain, because the short pfets' output resistance is lowest there.
+
+.. figure:: gain.png
+
+   Gain against frequency, head at 8 mA, schematic (drawn by tools/plots.py)
+
 5. Wake-up and trim
 ===================
 
@@ -125,6 +133,12 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
      - 1
      - 2.53 us
      - half-step cell on, rdy rises
+
+.. figure:: wakeup.png
+
+   Differential output and controller lines during a wake-up at tt,
+   schematic (drawn by tools/plots.py). The head's 20 MHz tone starts when
+   rdy rises.
 
 The wake-up time runs from pd's fall to the latest of rdy's rise, the end of
 the last 20 MHz period whose output amplitude is more than 1 dB from its
