@@ -183,3 +183,5 @@ built yet, and stand in the pending list of the sign-off configuration.
 Noise is an estimate from .noise, which ngspice's clocked circuits do not
 change. The power-down current adds the controller's leakage as an estimate
 from the kit's ff_100C_1v95 Liberty, because the controller runs in Icarus.
+For the same reason the active power holds the controller's output buffers
+but not its registers, whose clock is gated off after rdy.

@@ -32,13 +32,17 @@ LIBERTY_TOKENS = re.compile(
     re.S | re.X)
 
 
-def read_liberty(path):
-    """Return the library's header attributes and {cell: leakage or None}."""
+def read_text(path, what):
     try:
         with open(path, encoding="utf-8", errors="replace") as handle:
-            text = handle.read()
+            return handle.read()
     except OSError as error:
-        raise LeakageError(f"cannot read Liberty {path}: {error.strerror}") from None
+        raise LeakageError(f"cannot read {what} {path}: {error.strerror}") from None
+
+
+def read_liberty(path):
+    """Return the library's header attributes and {cell: leakage or None}."""
+    text = read_text(path, "Liberty")
 
     header = {}
     cells = {}
@@ -108,11 +112,7 @@ BEHAVIOURAL = {"always", "always_ff", "always_comb", "always_latch", "initial", 
 
 def read_netlist(path):
     """Return {module: Counter(cell type: count)} of a structural netlist."""
-    try:
-        with open(path, encoding="utf-8", errors="replace") as handle:
-            text = handle.read()
-    except OSError as error:
-        raise LeakageError(f"cannot read netlist {path}: {error.strerror}") from None
+    text = read_text(path, "netlist")
 
     modules = {}
     module = None
