@@ -3,13 +3,16 @@ Design notes
 ============
 
 Each note records a design failure met while building the first cut, with
-its cause and the fix that went in.
+its cause and the fix that went in. The figures come from single-corner
+runs made while designing, either ``signoff sim signoff/kasgyr.toml BENCH``
+at the corner named or an ngspice deck of one block with the same kit
+models, and from the gm/ID tables of ``make tables``.
 
 1. Input pair gain limited by the pfet's own output resistance
 ==============================================================
 
 The first input pair, a plain pfet_01v8 pair at L = 0.15 with 315 ohm loads,
-gave a first-stage gain of 3.4 in place of 6.3. A pfet_01v8 at L = 0.15 has a
+gave a first-stage gain of 3.4 in place of 6.3 (.ac of the core at tt). A pfet_01v8 at L = 0.15 has a
 gm/gds of only 7.7 at tt and 5.2 at ff_hot, so its own output resistance
 (about 390 ohm) sat in parallel with the load. Longer channels raise the
 threshold by 0.1 to 0.15 V, which the tail cannot afford at 1.62 V and
@@ -21,7 +24,8 @@ about 20.
 ==========================================================
 
 With the beta multiplier's core at the input pair's L = 0.15, the pair's
-g1 Rl moved from 4.8 (ss_cold) to 7.4 (ff_hot), a 3.7 dB spread, because
+g1 Rl moved from 4.8 (ss_cold) to 7.4 (ff_hot), a 3.7 dB spread (operating
+points of the bias generator and the pair at each corner), because
 drain-induced barrier lowering at that length spoils the square-law
 relation the beta multiplier relies on. At L = 0.5 the spread is 0.4 dB.
 The core now runs at L = 0.5 with a 3.4 kohm res_high_po.
@@ -79,9 +83,10 @@ With the T3/T4 mirror at W = 2, the sixteen-fold fast-settle tail pushed
 the mirror into strong inversion, and the Vds mismatch between its diode
 and the integrator node put the fast-settle null 40 mV off at the first
 stage's output. When fast settle ended the servo had to move x by 8 mV at
-its slow rate, and the trim stored the transient (22 mV after trim at tt).
+its slow rate, and the trim stored the transient (22 mV after trim in the
+wakeup bench at tt).
 The mirror now runs in weak inversion at W = 20 in both modes and T3/T4 run
-at L = 2, which cut the shift to a few mV. Five-seed trim runs at tt, with
+at L = 2, which cut the shift to a few mV. Five-seed trim benches at tt, with
 T3/T4 still at L = 1, gave at most 13.3 mV after trim with a four-fold
 tail in fast settle and 10.8 mV with none. At ss_hot both gave 15.2 mV.
 The fast-settle tail is now four times the normal one, which keeps the
