@@ -12,14 +12,12 @@ MIDBAND_HZ = 20e6
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        with open(os.path.join(folder, "response.txt")) as handle:
-            columns = measure.read_columns(handle.read(), ["code12", "code15"])
+        columns = measure.read_columns(measure.run_file("response.txt"), ["code12", "code15"])
         frequencies = columns["time"]
         gain, low, high = measure.corners_3db(frequencies, columns["code12"], MIDBAND_HZ)
         gain15, _, _ = measure.corners_3db(frequencies, columns["code15"], MIDBAND_HZ)
-    except (OSError, measure.MeasureError) as error:
+    except measure.MeasureError as error:
         sys.exit(f"ac corners: {error}")
     print(f"gain_db = {gain:.4f}")
     if low is not None:
@@ -27,6 +25,7 @@ def main():
     if high is not None:
         print(f"f_high_mhz = {high / 1e6:.5g}")
     print(f"gain_10ma_db = {gain15:.4f}")
+    # A change either way counts, so a rise at 10 mA fails the row as a loss would
     print(f"drop_10ma_db = {abs(gain - gain15):.4f}")
 
 

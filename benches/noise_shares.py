@@ -17,13 +17,9 @@ GROUPS = {
 
 
 def main():
-    folder = os.environ.get("SIGNOFF_DIR", ".")
-    path = os.path.join(folder, "noise.raw")
     try:
-        with open(path) as handle:
-            table = measure.read_raw(handle.read())
-        shares = measure.noise_shares(table, GROUPS)
-    except (OSError, measure.MeasureError) as error:
+        shares = measure.noise_shares(measure.read_raw(measure.run_file("noise.raw")), GROUPS)
+    except measure.MeasureError as error:
         sys.exit(f"noise shares: {error}")
     for label, value in shares.items():
         print(f"{label} = {value:.4g}")

@@ -15,25 +15,17 @@ TONE_HZ = 20e6
 def main():
     if len(sys.argv) != 2 or sys.argv[1] not in ("wakeup", "trim"):
         sys.exit("usage: whole_record.py wakeup|trim")
-    folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
-        with open(os.path.join(folder, "record.txt")) as handle:
-            columns = measure.read_columns(handle.read(), COLUMNS)
+        columns = measure.read_columns(measure.run_file("record.txt"), COLUMNS)
         vdd = sum(columns["vdd"]) / len(columns["vdd"])
         if sys.argv[1] == "wakeup":
             figures = measure.wake_up(columns, vdd, TONE_HZ)
             figures["p_active_mw"] = measure.supply_power_mw(columns, 1e-6)
             figures["servo_residue_mv"] = abs(measure.servo_residue_mv(columns, vdd, TONE_HZ))
-            hold = measure.edge(columns["time"], columns["hold"], vdd / 2, rising=False)
-            if hold is None:
-                raise measure.MeasureError("hold never opens")
-            figures["i_head_hold_ma"] = measure.mean_between(
-                columns["time"], columns["ihead"], hold - 2e-9, hold) * 1e3
-            figures["i_head_final_ma"] = measure.mean_between(
-                columns["time"], columns["ihead"], columns["time"][-1] - 1e-7, columns["time"][-1]) * 1e3
+            figures["i_head_hold_ma"], figures["i_head_final_ma"] = measure.head_current_ma(columns, vdd)
         else:
             figures = measure.trim_offsets(columns, vdd, TONE_HZ)
-    except (OSError, measure.MeasureError) as error:
+    except measure.MeasureError as error:
         sys.exit(f"whole record: {error}")
     for name, value in figures.items():
         print(f"{name} = {value:.5g}")

@@ -185,3 +185,57 @@ def test_read_columns_refuses_garbled_lines():
         measure.read_columns("", ["a"])
     columns = measure.read_columns("0 1 0 2\n1e-9 1 1e-9 2\n2e-9 1 2e-9 3\n", ["a", "b"])
     assert columns["b"] == [2.0, 2.0, 3.0]
+
+
+def supplies(count=2001, step=1e-9):
+    columns = {"time": [k * step for k in range(count)]}
+    columns["vdd"] = [1.8] * count
+    columns["supply"] = [-10e-3] * count
+    columns["ihead"] = [8e-3] * count
+    columns["iref"] = [20e-6] * count
+    return columns
+
+
+def test_supply_power_leaves_out_head_and_iref():
+    assert measure.supply_power_mw(supplies(), 1e-6) == pytest.approx(1.8 * 1.98, rel=1e-9)
+
+
+def test_supply_power_refuses_an_empty_span():
+    with pytest.raises(measure.MeasureError):
+        measure.supply_power_mw(supplies(count=1), 1e-6)
+
+
+def test_servo_residue_known_answer_and_sign():
+    columns = record()
+    # first stage: 2 mV error that ends at 1.5 us, then a 1 mV tone; output gain 4
+    columns["first"] = [(2e-3 if t < 1.5e-6 else 0.0) + h for t, h in zip(columns["time"], columns["head"])]
+    columns["out"] = [4 * h for h in columns["head"]]
+    assert measure.servo_residue_mv(columns, 1.8, 20e6) == pytest.approx(8.0, abs=0.05)
+    columns["first"] = [-value for value in columns["first"]]
+    assert measure.servo_residue_mv(columns, 1.8, 20e6) == pytest.approx(-8.0, abs=0.05)
+
+
+def test_servo_residue_refuses_missing_strobe():
+    columns = record()
+    columns["first"] = list(columns["head"])
+    columns["strobe"] = [0.0] * len(columns["strobe"])
+    with pytest.raises(measure.MeasureError):
+        measure.servo_residue_mv(columns, 1.8, 20e6)
+
+
+def test_head_current_at_hold_release():
+    columns = record()
+    columns["hold"] = [1.8 if t < 0.8e-6 else 0.0 for t in columns["time"]]
+    columns["ihead"] = [7.9e-3 if t < 0.8e-6 else 8.1e-3 for t in columns["time"]]
+    assert measure.head_current_ma(columns, 1.8) == pytest.approx((7.9, 8.1), abs=1e-6)
+    columns["hold"] = [1.8] * len(columns["hold"])
+    with pytest.raises(measure.MeasureError):
+        measure.head_current_ma(columns, 1.8)
+
+
+def test_run_file_reads_the_run_folder(tmp_path, monkeypatch):
+    (tmp_path / "record.txt").write_text("0 1\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert measure.run_file("record.txt") == "0 1\n"
+    with pytest.raises(measure.MeasureError):
+        measure.run_file("missing.txt")

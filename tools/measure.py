@@ -3,11 +3,22 @@
 # ---------------------------------------------------------------------------
 import csv
 import math
+import os
 import re
 
 
 class MeasureError(ValueError):
     """A result file that cannot be read as expected."""
+
+
+def run_file(name):
+    """Text of a file that the bench's deck wrote into its run folder."""
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+    try:
+        with open(path) as handle:
+            return handle.read()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error.strerror}") from None
 
 
 # ---------------------------------------------------------------------------
@@ -283,6 +294,13 @@ def wake_up(columns, vdd, tone_hz, settle_mv=5.0, band_db=1.0):
     }
 
 
+def first_strobe(columns, vdd):
+    strobe = edge(columns["time"], columns["strobe"], vdd / 2, rising=True)
+    if strobe is None:
+        raise MeasureError("the comparator was never strobed")
+    return strobe
+
+
 def mean_between(times, values, start, stop):
     chunk = [v for t, v in zip(times, values) if start <= t <= stop]
     if not chunk:
@@ -298,9 +316,7 @@ def trim_offsets(columns, vdd, tone_hz):
     """
     times = columns["time"]
     period = 1.0 / tone_hz
-    strobe = edge(times, columns["strobe"], vdd / 2, rising=True)
-    if strobe is None:
-        raise MeasureError("the comparator was never strobed")
+    strobe = first_strobe(columns, vdd)
     if times[-1] - times[0] < 2 * period or strobe - times[0] < period:
         raise MeasureError("record too short")
     final = mean_between(times, columns["out"], times[-1] - period, times[-1])
@@ -315,6 +331,8 @@ def supply_power_mw(columns, span):
     supply is the supply source's own current, negative while it delivers.
     """
     times = columns["time"]
+    if times[-1] - times[0] < span:
+        raise MeasureError("the record is shorter than the power span")
     power = [v * (-i - h - r) for v, i, h, r in
              zip(columns["vdd"], columns["supply"], columns["ihead"], columns["iref"])]
     return mean_between(times, power, times[-1] - span, times[-1]) * 1e3
@@ -328,9 +346,7 @@ def servo_residue_mv(columns, vdd, tone_hz):
     """
     times = columns["time"]
     period = 1.0 / tone_hz
-    strobe = edge(times, columns["strobe"], vdd / 2, rising=True)
-    if strobe is None:
-        raise MeasureError("the comparator was never strobed")
+    strobe = first_strobe(columns, vdd)
     _, _, out_amplitudes = windows(times, columns["out"], period)
     _, first_means, first_amplitudes = windows(times, columns["first"], period)
     if first_amplitudes[-1] <= 0:
@@ -338,3 +354,14 @@ def servo_residue_mv(columns, vdd, tone_hz):
     gain = out_amplitudes[-1] / first_amplitudes[-1]
     at_strobe = mean_between(times, columns["first"], strobe - 2e-9, strobe)
     return (at_strobe - first_means[-1]) * gain * 1e3
+
+
+def head_current_ma(columns, vdd):
+    """Head current just before hold opens and at the end of the record."""
+    times = columns["time"]
+    hold = edge(times, columns["hold"], vdd / 2, rising=False)
+    if hold is None:
+        raise MeasureError("hold never opens")
+    at_hold = mean_between(times, columns["ihead"], hold - 2e-9, hold)
+    final = mean_between(times, columns["ihead"], times[-1] - 1e-7, times[-1])
+    return at_hold * 1e3, final * 1e3
