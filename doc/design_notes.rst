@@ -45,8 +45,11 @@ standard device could not turn on within the headroom.
 
 A W = 20 L = 1 pfet on pbias carried about 15% less than five W = 4 L = 1
 units at the same gate voltage, from narrow-width effects in the unit. The
-second stage's tail and the bias generator's output diode are built from
-W = 4 units with m copies.
+second stage's tail, the input pair's tail and the bias generator's output
+diode are built from W = 4 units with m copies. Before the input pair's tail
+was changed, widening the bias generator's output diode from one W = 8
+device to ten W = 4 units cut the pair's current and took 1.2 dB off the
+gain at tt (ac bench).
 
 5. The kit's poly resistors ignore m and mult
 =============================================
@@ -119,3 +122,74 @@ The stock flow's buffer_ports picked the delay cell clkdlybuf4s18_1 for all
 repair add delay gates on comp. The flow now names buf_2 for the port
 buffers, and comp carries a minimum input delay of 0.5 ns, which it cannot
 beat because the strobe register and the comparator come first.
+
+12. Head bias leg switches starved or leaked
+=============================================
+
+nfet switches in the head bias unit legs sat near 0.9 V, lost their
+overdrive to the body effect and starved the legs. Their lvt pfet
+replacements leaked 0.6 uA each at ff_hot and 85 C, as did lvt DAC switches
+(5 uA in all). The legs are now switched off at their gates and the DAC
+switches are standard pfets, which leaves 0.63 uA of power-down leakage in
+the block at ff_hot (block deck at 85 C).
+
+13. Sink share spread over corners
+==================================
+
+With the main sink mirrored from iref units, its share of the head current
+moved by 5% over corners against the source DAC, and the OTA's slice
+saturated at the ss and ff corners. The sink reference now comes from a
+copy of the DAC cell on the filtered DAC gate, which holds the slice at 6%
+to 8% of the head current at every corner (cmloop bench).
+
+14. Head common mode moved with the corners
+===========================================
+
+A reference of iref times poly alone moved the head's common mode by -9% to
++14% over corners. Half the reference is now a fraction of the supply, so
+that the two spreads largely cancel, and the common mode stays at 0.597 to
+0.623 V (cmloop bench, all four corners).
+
+15. Common-mode loop shape
+==========================
+
+The head's common mode is resistive up to about 40 MHz (about 330 ohm of
+the large devices' output resistance), not the integrator the plan
+assumed. The loop is compensated as a single OTA integrator on 1.25 pF,
+with its RC zero at 33 MHz, for 90 to 106 degrees of margin (cmloop bench).
+
+16. Leakage across the gate filter resistor
+===========================================
+
+A short pull-up on the head bias DAC gate leaked 6 nA at ff_hot, which put
+6 mV across the 1 Mohm filter resistor and stepped the head current by 0.9%
+when the bypass opened. The pull-up now has L = 1.
+
+17. Bench measures that failed silently
+=======================================
+
+A failed .meas keeps its old value, and ngspice's ``$?&vec`` test does not
+work inside ``if``, so the DAC bench first printed stale values. It now
+copies the test into a variable and prints nothing for a failed measure.
+In the whole-circuit record, ``v(vdd) -i(vdd)`` in a wrdata line was read
+as the single expression ``v(vdd)-i(vdd)`` and shifted every later column.
+The record's reader caught the wrong column count, and the record now
+writes ``i(vdd)`` and negates it in the measurement code.
+
+18. pbias kicked by the tails it feeds
+======================================
+
+The start-up bench first timed pbias to within 5 mV of its final value and
+read 2.94 us at tt. The beta multiplier itself had settled within 40 ns,
+but the drains of the large tails on pbias kicked it by 4 mV while the head
+current settled. The bench now times the beta multiplier's core node to
+within 2 mV, which is 1% of its current.
+
+19. Exact SAR thresholds in the controller's testbench
+======================================================
+
+An offset of exactly -31 DAC steps compared as slightly positive in
+floating point, so the testbench's reference expected code 30 where the
+model gave 31. The behavioural comparator and the reference now share one
+decision function, and the sweep's end points sit just inside and outside
+the thresholds.
