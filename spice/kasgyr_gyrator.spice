@@ -15,7 +15,7 @@ XFIN  fastb fast  vss  vss  sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.15 as=0.15
 * ---------------------------------------------------------------------------
 * Integrator T3/T4 into Cg
 * ---------------------------------------------------------------------------
-* 2.6 uA tail, g3 = 20 uS
+* 2.6 uA tail, g3 near 18 uS at tt
 XMT3  s3    pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=2   L=2.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 * fast settle, four times the tail
 XMT3F s3f   pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=6   L=2.5  ad=1.74 as=1.74 pd=12.6 ps=12.6
@@ -33,7 +33,7 @@ XMM4  g     d3    vss  vss  sky130_fd_pr__nfet_01v8 W=20  L=4    ad=5.8  as=5.8 
 * Integrating capacitor
 * Rz damps fast settle and carries no steady current
 XRZ   g     gz    vss  sky130_fd_pr__res_high_po_0p35 L=11
-* 6.9 pF, L = 2.8 mH with g3 = g5 = 20 uS and A1 = 6.3
+* 6.9 pF, about 3 mH with A1 = 6.1, f0 near 0.5 MHz at tt
 XCG   gz    vss   sky130_fd_pr__cap_mim_m3_1 W=24 L=24 m=6 mult=6
 
 * ---------------------------------------------------------------------------
@@ -44,7 +44,7 @@ XCG   gz    vss   sky130_fd_pr__cap_mim_m3_1 W=24 L=24 m=6 mult=6
 * phase, which a one-to-one replica would take 4 us to do.
 XMTR  vr    pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=20  L=2.5  ad=5.8  as=5.8  pd=40.6 ps=40.6
 XMMR  vr    vr    vss  vss  sky130_fd_pr__nfet_01v8 W=20  L=4    m=20 mult=20 ad=5.8 as=5.8 pd=40.6 ps=40.6
-* 2.6 uA tail, g5 = 20 uS
+* 2.6 uA tail, g5 near 18 uS at tt
 XMT5  s5    pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=2   L=2.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG5  d5    g     s5   s5   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 XMG6  xg    vr    s5   s5   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
