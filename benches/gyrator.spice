@@ -2,10 +2,11 @@ kasgyr gyrator bench: servo loop phase margin by Tian's probe
 * ---------------------------------------------------------------------------
 * gyrator.spice    gyrator loop gain and phase margin
 * ---------------------------------------------------------------------------
-* The core is built here from its blocks so that the probe can sit on the
-* one wire of the loop, between the transconductor's output and x. The
-* rest of the chain loads it as in the macro, in read mode.
+* The probe sits on the one wire of the loop, between the core's ports xg
+* (the transconductor's output) and x (the pair's gate). The rest of the
+* chain loads the core as in the macro, in read mode.
 .include benches/head.spice
+.include spice/kasgyr_core.spice
 .options num_threads=1
 
 Vdd    vdd   0    {vdd}
@@ -18,9 +19,7 @@ XH     hp    hn    head
 * Chain
 XBIAS  vdd 0 low pbias                                   kasgyr_biasgen
 XHEAD  vdd 0 hp hn iref low low hi hi low low            kasgyr_headbias
-XPAIR  vdd 0 x hn o1a o1b pbias                          kasgyr_inpair
-XGYR   vdd 0 o1a o1b xg x hn pbias low low               kasgyr_gyrator
-XCC    hp  x  sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=24 mult=24
+XCORE  vdd 0 hp hn o1a o1b pbias low low xg x            kasgyr_core
 XST2   vdd 0 o1a o1b outp outn pbias iref low low
 +      low low low low hi low                            kasgyr_stage2
 XCMP   vdd 0 outp outn low comp low                      kasgyr_comp

@@ -11,7 +11,7 @@
 + hold byp fast strobe dac0 dac1 dac2 dac3 dac4 half comp
 XBIAS vdd vss pd pbias                                       kasgyr_biasgen
 XHEAD vdd vss hp hn iref imr0 imr1 imr2 imr3 pd byp          kasgyr_headbias
-XCORE vdd vss hp hn o1a o1b pbias hold fast                  kasgyr_core
+XCORE vdd vss hp hn o1a o1b pbias hold fast x x              kasgyr_core
 XST2  vdd vss o1a o1b outp outn pbias iref byp pd
 +     dac0 dac1 dac2 dac3 dac4 half                          kasgyr_stage2
 XCMP  vdd vss outp outn strobe comp pd                       kasgyr_comp
