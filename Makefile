@@ -7,7 +7,7 @@ CORNERS     := tt ss_cold ss_hot ff_hot
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables test pytest signoff results plots clean
+.PHONY: all build tables test pytest signoff results plots clean mismatch
 
 # Main job: the whole circuit at the typical corner
 all: build
@@ -46,3 +46,12 @@ results:
 # Datasheet curves from the last sign-off run (needs matplotlib)
 plots:
 	python3 tools/plots.py build/signoff/kasgyr/spec doc
+
+# Trimmed-offset distribution over 30 mismatch seeds at the two extreme
+# corners, outside CI (about 60 whole-circuit runs)
+MISMATCH_RUN := signoff sim signoff/kasgyr.toml trim --corner ss_cold,ff_hot --samples 30
+mismatch: build
+	$(MISMATCH_RUN) -j $(shell nproc) --out build/signoff/mismatch
+	python3 tools/mismatch.py build/signoff/mismatch/spec/values.csv \
+	    "make mismatch, which runs $(MISMATCH_RUN)" > build/mismatch.rst
+	mv build/mismatch.rst doc/mismatch.rst

@@ -21,6 +21,19 @@ XH15   hp15  hn15  head acmag=1
 XA15   vdd hp15 hn15 outp15 outn15 chain code3=1 code2=1 code1=1 code0=1
 
 .control
+* Pair and cascode Vsd at both codes
+op
+let vsd_pair12 = v(xa12.xana.xcore.xpair.src) - v(xa12.xana.xcore.xpair.c1a)
+let vsd_casc12 = v(xa12.xana.xcore.xpair.c1a) - v(xa12.xana.o1a)
+let vsd_pair15 = v(xa15.xana.xcore.xpair.src) - v(xa15.xana.xcore.xpair.c1a)
+let vsd_casc15 = v(xa15.xana.xcore.xpair.c1a) - v(xa15.xana.o1a)
+let vsd_tail15 = v(vdd) - v(xa15.xana.xcore.xpair.src)
+echo "vsd_pair_12_v = $&vsd_pair12"
+echo "vsd_cascode_12_v = $&vsd_casc12"
+echo "vsd_pair_15_v = $&vsd_pair15"
+echo "vsd_cascode_15_v = $&vsd_casc15"
+echo "vsd_tail_15_v = $&vsd_tail15"
+
 save outp outn outp15 outn15
 ac dec 50 10k 3g
 wrdata response.txt db(v(outp)-v(outn)) db(v(outp15)-v(outn15))

@@ -13,7 +13,7 @@ Vbyp  byp   0     0
 Vclk  clk   0     0
 
 * pbias diode, 10 uA unit
-XMPB  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8 W=4 L=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMPB  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Ipb   pbias 0     10u
 
 * iref diode, 20 uA sunk by the host
@@ -28,7 +28,7 @@ Rref  iref  0     1meg
 * Inputs
 * ---------------------------------------------------------------------------
 * Both inputs rest at the first stage's level; the ac drive is differential.
-Vcm   cm    0     0.47
+Vcm   cm    0     0.41
 Vsa   cm    sa    dc 0 ac 0.5
 Vsb   cm    sb    dc 0 ac 0.5 180
 Ra    sa    ina   300

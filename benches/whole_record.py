@@ -25,6 +25,7 @@ def main():
             figures["i_head_hold_ma"], figures["i_head_final_ma"] = measure.head_current_ma(columns, vdd)
         else:
             figures = measure.trim_offsets(columns, vdd, TONE_HZ)
+            figures["drift_mv"] = abs(measure.drift_after_ready_mv(columns, vdd, TONE_HZ))
     except measure.MeasureError as error:
         sys.exit(f"whole record: {error}")
     for name, value in figures.items():

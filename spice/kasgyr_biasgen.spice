@@ -1,9 +1,9 @@
 * ---------------------------------------------------------------------------
 * kasgyr_biasgen.spice    beta-multiplier bias with start-up and power-down
 * ---------------------------------------------------------------------------
-* The core pfets are longer than the input pair's, at L = 0.5, because at
-* L = 0.15 their drain-induced barrier lowering let the pair's g1 Rl move by
-* 3.7 dB over corners. At L = 0.5 it moves by 0.4 dB.
+* The core runs at L = 2 on both sides. Its pfets then hold g1 Rl of the
+* pair within 4% over the corners, and the core current moves by 4.5% over
+* the supply range, where L = 0.5 let it move by 9%.
 .subckt kasgyr_biasgen vdd vss pd pbias
 
 * pd inverter
@@ -11,21 +11,21 @@ XMIP  pdb  pd   vdd  vdd  sky130_fd_pr__pfet_01v8 W=1    L=0.15 ad=0.29  as=0.29
 XMIN  pdb  pd   vss  vss  sky130_fd_pr__nfet_01v8 W=0.5  L=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 
 * Beta multiplier core
-* 21 uA at tt, gm/ID 10.5
-XMP1  pcore pcore vdd   vdd  sky130_fd_pr__pfet_01v8 W=10.5 L=0.5  ad=3.05  as=3.05  pd=21.6  ps=21.6
+* 21 uA at tt
+XMP1  pcore pcore vdd   vdd  sky130_fd_pr__pfet_01v8 W=42   L=2    ad=12.2  as=12.2  pd=84.6  ps=84.6
 * K = 4
-XMP2  ncore pcore rsrc  vdd  sky130_fd_pr__pfet_01v8 W=10.5 L=0.5  m=4 mult=4 ad=3.05 as=3.05 pd=21.6 ps=21.6
+XMP2  ncore pcore rsrc  vdd  sky130_fd_pr__pfet_01v8 W=42   L=2    m=4 mult=4 ad=12.2 as=12.2 pd=84.6 ps=84.6
 * 3.4 kohm, sets g1 Rl = 6.3
 XRB   vdd   rsrc  vss  sky130_fd_pr__res_high_po_0p35 L=3.0
-* nfet mirror, long for matching
-XMN1  ncore ncore vss   vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMN2  pcore ncore vss   vss  sky130_fd_pr__nfet_01v8 W=4    L=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
+* nfet mirror, long because XMN2's drain follows the supply
+XMN1  ncore ncore vss   vss  sky130_fd_pr__nfet_01v8 W=8    L=4    ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMN2  pcore ncore vss   vss  sky130_fd_pr__nfet_01v8 W=8    L=4    ad=2.32  as=2.32  pd=16.58 ps=16.58
 
 * Output diode
-* Ten 10 uA units of W=4 L=1. The 0.1 mA slews the 15 pF of tail gates on
-* pbias within 0.2 us of the pd fall.
-XMN3  pbias ncore vss   vss  sky130_fd_pr__nfet_01v8 W=4    L=2    m=5  mult=5  ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3  pbias pbias vdd   vdd  sky130_fd_pr__pfet_01v8 W=4    L=1    m=10 mult=10 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Ten lvt units of 10 uA, the tail unit of every block on pbias. The 0.1 mA
+* slews the tail gates on pbias within 0.2 us of the pd fall.
+XMN3  pbias ncore vss   vss  sky130_fd_pr__nfet_01v8 W=8    L=4    m=5  mult=5  ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMP3  pbias pbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt W=8 L=1  m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Start-up
 * weak pull-up keeps the kick on until the core carries current

@@ -12,21 +12,19 @@
 * ---------------------------------------------------------------------------
 
 * Tail
-* 80 units of 10 uA from pbias, 0.8 mA. Keep the W=4 unit: W=20 fingers
-* carry 15% less than five units at the same gate voltage.
-XMT   tail  pbias vdd  vdd  sky130_fd_pr__pfet_01v8     W=4    L=1    m=80 mult=80 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 80 lvt units of 10 uA from pbias, 0.8 mA
+XMT   tail  pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=8    L=1    m=80 mult=80 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Pair
-* 0.39 mA a side at gm/ID 12.8, gm2 = 4.9 mS, ro = 4.1 kohm; wells tied
-* to the tail. L=0.15 drops ro to 1.5 kohm, and L=0.2 raises the threshold
-* until the tail has less than 0.2 V at 1.62 V and -20 C.
-XM1   outp  ina   tail tail sky130_fd_pr__pfet_01v8     W=10   L=0.18 m=16 mult=16 ad=2.9  as=2.9  pd=20.58 ps=20.58
-XM2   outn  inb   tail tail sky130_fd_pr__pfet_01v8     W=10   L=0.18 m=16 mult=16 ad=2.9  as=2.9  pd=20.58 ps=20.58
+* 0.42 mA a side, gm2 = 5.1 mS at tt; wells tied to the tail. At L = 0.2
+* gm/gds is 18 to 30, where L = 0.18 gave 10 at ff_hot.
+XM1   outp  ina   tail tail sky130_fd_pr__pfet_01v8     W=10   L=0.2  m=16 mult=16 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XM2   outn  inb   tail tail sky130_fd_pr__pfet_01v8     W=10   L=0.2  m=16 mult=16 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * Loads
-* R2 = 0.9 kohm, A2 = gm2 (R2 || ro) = 3.6
-XR2A  outp  vss   vss  sky130_fd_pr__res_high_po_2p85 L=6.6
-XR2B  outn  vss   vss  sky130_fd_pr__res_high_po_2p85 L=6.6
+* R2 = 0.96 kohm, A2 = 4.2
+XR2A  outp  vss   vss  sky130_fd_pr__res_high_po_2p85 L=7.1
+XR2B  outn  vss   vss  sky130_fd_pr__res_high_po_2p85 L=7.1
 
 * ---------------------------------------------------------------------------
 * DAC bias
@@ -56,13 +54,16 @@ XMBY  dgate bypb  iref vdd  sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as
 XMBN  dgate bypen iref vss  sky130_fd_pr__nfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Power-down pull-up
-XMPD  dgate pdb   vdd  vdd  sky130_fd_pr__pfet_01v8     W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Long and narrow, because a short one leaks about 6 nA at 85 C into the
+* 1 Mohm filter and moves the unit current by 7% after the bypass opens.
+XMPD  dgate pdb   vdd  vdd  sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---------------------------------------------------------------------------
 * DAC
 * ---------------------------------------------------------------------------
-* A unit is W=15.5 L=1 on the filtered iref gate, 13.8 uA, u = 10.2 mV into
-* R2 || ro. ro and R2 are both lowest at ff_hot, where the span is 252 mV.
+* A unit is W=12.9 L=1 on the filtered iref gate, 11.5 uA, a step of 19.6 mV
+* at the output at tt. ro and R2 are both lowest at ff_hot, where the span is
+* 249 mV.
 * Every unit is its own instance so that each draws its own mismatch.
 * The steering switches are 1 um wide per unit.
 
@@ -81,58 +82,58 @@ XIHP  hb    half  vdd  vdd  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 ad=0.24 as
 XIHN  hb    half  vss  vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * Bit 0, one unit
-XU0   c0    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
+XU0   c0    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
 XS0P  outp  d0b   c0   vdd  sky130_fd_pr__pfet_01v8_lvt W=1    L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS0N  outn  dac0  c0   vdd  sky130_fd_pr__pfet_01v8_lvt W=1    L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Bit 1, two units
-XU10  c1    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU11  c1    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
+XU10  c1    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU11  c1    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
 XS1P  outp  d1b   c1   vdd  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS1N  outn  dac1  c1   vdd  sky130_fd_pr__pfet_01v8_lvt W=2    L=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Bit 2, four units
-XU20  c2    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU21  c2    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU22  c2    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU23  c2    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
+XU20  c2    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU21  c2    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU22  c2    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU23  c2    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
 XS2P  outp  d2b   c2   vdd  sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XS2N  outn  dac2  c2   vdd  sky130_fd_pr__pfet_01v8_lvt W=4    L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Bit 3, eight units
-XU30  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU31  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU32  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU33  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU34  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU35  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU36  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU37  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
+XU30  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU31  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU32  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU33  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU34  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU35  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU36  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU37  c3    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
 XS3P  outp  d3b   c3   vdd  sky130_fd_pr__pfet_01v8_lvt W=8    L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XS3N  outn  dac3  c3   vdd  sky130_fd_pr__pfet_01v8_lvt W=8    L=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Bit 4, sixteen units
-XU400 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU401 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU402 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU403 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU404 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU405 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU406 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU407 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU408 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU409 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU410 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU411 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU412 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU413 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU414 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
-XU415 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
+XU400 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU401 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU402 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU403 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU404 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU405 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU406 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU407 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU408 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU409 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU410 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU411 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU412 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU413 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU414 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
+XU415 c4    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
 XS4P  outp  d4b   c4   vdd  sky130_fd_pr__pfet_01v8_lvt W=16   L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XS4N  outn  dac4  c4   vdd  sky130_fd_pr__pfet_01v8_lvt W=16   L=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Half step, one unit
-XUH   ch    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=15.5 L=1    ad=4.5  as=4.5  pd=31.58 ps=31.58
+XUH   ch    dgate vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    ad=3.74 as=3.74 pd=26.38 ps=26.38
 XSHP  outp  hb    ch   vdd  sky130_fd_pr__pfet_01v8_lvt W=1    L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSHD  vss   half  ch   vdd  sky130_fd_pr__pfet_01v8_lvt W=1    L=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends kasgyr_stage2

@@ -165,6 +165,24 @@ def test_trim_offsets_sign_and_size():
     assert figures["offset_raw_mv"] == pytest.approx(43.0, abs=0.05)
 
 
+def test_drift_after_ready_known_answer_and_sign():
+    columns = record(settle_time=3.0e-6, drift_tau=0.5e-6, offset=0.0)
+    # 50 mV until 3 us, then a decay to zero: the early window sits at 50 mV
+    assert measure.drift_after_ready_mv(columns, 1.8, 20e6) == pytest.approx(-50.0, abs=0.2)
+    columns["out"] = [-value for value in columns["out"]]
+    assert measure.drift_after_ready_mv(columns, 1.8, 20e6) == pytest.approx(50.0, abs=0.2)
+
+
+def test_drift_after_ready_refuses_missing_rdy_and_short_record():
+    columns = record()
+    columns["rdy"] = [0.0] * len(columns["rdy"])
+    with pytest.raises(measure.MeasureError):
+        measure.drift_after_ready_mv(columns, 1.8, 20e6)
+    columns = record(ready_time=5.9e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.drift_after_ready_mv(columns, 1.8, 20e6)
+
+
 def test_wake_up_refuses_missing_edges():
     columns = record()
     columns["pd"] = [1.8] * len(columns["pd"])

@@ -325,6 +325,24 @@ def trim_offsets(columns, vdd, tone_hz):
             "offset_signed_mv": final * 1e3}
 
 
+def drift_after_ready_mv(columns, vdd, tone_hz, delay=0.2e-6):
+    """Output DC at the end of the record less its DC shortly after rdy.
+
+    Both are means over one tone period, the early one starting delay after
+    rdy's rise, so the tone averages out.
+    """
+    times = columns["time"]
+    period = 1.0 / tone_hz
+    ready = edge(times, columns["rdy"], vdd / 2, rising=True)
+    if ready is None:
+        raise MeasureError("rdy never rises")
+    if ready + delay + period > times[-1] - period:
+        raise MeasureError("record too short after rdy")
+    early = mean_between(times, columns["out"], ready + delay, ready + delay + period)
+    final = mean_between(times, columns["out"], times[-1] - period, times[-1])
+    return (final - early) * 1e3
+
+
 def supply_power_mw(columns, span):
     """Mean supply power over the last span seconds, without head and iref.
 

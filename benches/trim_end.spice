@@ -1,0 +1,21 @@
+kasgyr trim_end bench: trim with the offset DAC near the end of its range
+* ---------------------------------------------------------------------------
+* trim_end.spice    offset trim near a DAC end and drift after rdy
+* ---------------------------------------------------------------------------
+* A bench resistor from vdd into outp stands for a large second-stage
+* offset, about 200 mV at ff_hot, so that the search ends near one end of
+* the DAC. The record runs to 10 us as in the trim bench, and the drift is
+* the output's DC change from just after rdy to the end.
+.include benches/whole.spice
+
+Roff   vdd    outp   4.3k
+
+.control
+save vdd pd rdy hp hn outp outn i(vdd) i(vhead) i(viref)
++    xdut.hold xdut.strobe xdut.xana.o1a xdut.xana.o1b
+tran 0.5n 10u 0 0.5n
+linearize
+wrdata record.txt v(outp)-v(outn) v(hp)-v(hn) v(pd) v(rdy) v(vdd) i(vdd) i(vhead) i(viref)
++      v(xdut.hold) v(xdut.strobe) v(xdut.xana.o1b)-v(xdut.xana.o1a)
+.endc
+.end
