@@ -10,5 +10,5 @@ XGYR  vdd vss o1a o1b xg x hn pbias hold fast   kasgyr_gyrator
 
 * Coupling capacitor
 * 30 pF, a quarter of what two plain coupling caps would need
-XCC   hp  x   sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=24 mult=24
+XCC   x   hp  sky130_fd_pr__cap_mim_m3_1 W=25 L=25 m=24 mult=24
 .ends kasgyr_core
