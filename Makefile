@@ -7,7 +7,9 @@ CORNERS     := tt ss_cold ss_hot ff_hot
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables test pytest signoff results plots clean
+LYP         := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: all build gds png tables test pytest signoff results plots clean
 
 # Main job: the whole circuit at the typical corner
 all: build
@@ -21,6 +23,15 @@ build/ctrl.vvp: rtl/kasgyr_ctrl.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s kasgyr_ctrl -o $@ $< \
 	    -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
+# Core layout, drawn afresh on every call since it takes a second
+gds:
+	python3 layout/kasgyr_core.py build/gds/kasgyr_core.gds
+
+# Picture of the core layout for the documents
+png: gds
+	klayout -zz -rd gds=build/gds/kasgyr_core.gds -rd png=doc/core_layout.png \
+	    -rd lyp=$(LYP) -r tools/layout_png.py
+
 # gm/ID and delay tables for sizing
 tables:
 	for corner in $(CORNERS); do python3 tools/gmid.py build/tables --corner $$corner || exit 1; done
@@ -30,7 +41,7 @@ test: build pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: build
+signoff: build gds
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
