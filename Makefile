@@ -9,10 +9,10 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 LYP         := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all build gds png tables test pytest signoff results plots clean
+.PHONY: all build gds extract png tables test pytest signoff results plots clean
 
 # Main job: the whole circuit at the typical corner
-all: build
+all: build extract
 	signoff sim signoff/kasgyr.toml wakeup --corner tt
 
 build: build/ctrl.vvp
@@ -26,6 +26,14 @@ build/ctrl.vvp: rtl/kasgyr_ctrl.sv
 # Core layout, drawn afresh on every call since it takes a second
 gds:
 	python3 layout/kasgyr_core.py build/gds/kasgyr_core.gds
+
+# Core netlist for the whole-circuit benches: Magic's extraction, matched to
+# the schematic, with parallel fingers merged so that ngspice evaluates each
+# device once
+extract: gds
+	signoff extract signoff/kasgyr_core.toml kasgyr_core
+	python3 tools/merge_fingers.py build/extracted/kasgyr_core.spice \
+	    build/extracted/kasgyr_core_merged.spice
 
 # Picture of the core layout for the documents
 png: gds
@@ -41,7 +49,7 @@ test: build pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: build gds
+signoff: build extract
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done

@@ -62,7 +62,8 @@ Row names are those of the sign-off configuration.
      - Noise at tt from T5/T6 with split 25 uA tails.
      - medium
      - T5/T6 at 1.3 uA a side with a mirror load.
-     - row noise; figure noise.noise_gyrator_nv
+     - row noise; figure noise.noise_core_nv, and noise.noise_gyrator_nv
+       where the core is simulated from its schematic
    * - DR7
      - Power-down current with clk running. The controller's flops draw
        about 28 uA from the clock at ff_hot, which ngspice cannot see.

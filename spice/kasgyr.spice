@@ -17,10 +17,9 @@ XST2  vdd vss o1a o1b outp outn pbias iref byp pd
 XCMP  vdd vss outp outn strobe comp pd                       kasgyr_comp
 
 * Wire loads
-Cwhp   hp    vss  150f
-Cwhn   hn    vss  150f
-Cwo1a  o1a   vss  60f
-Cwo1b  o1b   vss  60f
+* The core is drawn, so hp, hn, o1a and o1b take their wiring from its
+* extraction. pbias keeps its estimate for the wire that crosses the macro
+* to the bias generator and the second stage.
 Cwop   outp  vss  40f
 Cwon   outn  vss  40f
 Cwpb   pbias vss  200f
