@@ -87,7 +87,8 @@ The figures of section 4 hold under the conditions below.
 The table below gives each figure's worst value over the corners, and over
 five mismatch seeds where the row names them. Every figure comes from the
 schematic netlists, with estimated wire loads, in the sign-off run named in
-section 7. None comes from an extracted layout or from the model yet.
+section 8, which was made before the core was drawn. None comes from the
+model yet. Section 7 gives the small-signal rows on the extracted core.
 
 .. include:: results.inc
 
@@ -172,14 +173,132 @@ The circuit has six analog blocks and one controller.
    * - kasgyr_ctrl
      - wake-up sequencer and SAR search (rtl/kasgyr_ctrl.sv)
 
-7. Verification status
+7. Core layout
+==============
+
+The core (kasgyr_core: input pair, gyrator and Cc) is drawn by
+layout/kasgyr_core.py with gdstk and measures 285 by 285 um. Its transistors
+stand in two rows on either side of a routing channel, the pfets above it
+and the nfets, poly resistors and Cg below. Each net has one met4 track in
+the channel, and met3 verticals join every group's met2 bands and gate
+straps to it. Cc stands above the pfets with its top plates brought down the
+left edge to x. A met3 plate of the same size on hn stands beside it and is
+brought down the right edge, so that hp and hn see the same plate
+capacitance to the substrate (232 fF and 254 fF in the extraction).
+
+.. figure:: core_layout.png
+
+   The core, with Cc at the upper left, its dummy plate on hn at the upper
+   right, the pfet row above the channel and Cg at the lower right (drawn by
+   tools/layout_png.py)
+
+The matched devices are arranged as the table below gives. Every
+transistor strip has a dummy finger at each end, whose gate and outer
+diffusion are tied to the neighbouring region.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - XM1, XM2
+     - one row of 120 fingers of 20/0.15 um, ABBA by finger pairs around
+       their drains, in one well on the common source
+   * - XMCA, XMCB
+     - 20, 40 and 20 fingers of 20/0.18 um in three wells on their sources
+       (A, B, A)
+   * - XMT
+     - 300 units of 4/1 um in five rows of 60
+   * - XMG3, XMG4 and XMG5, XMG6
+     - two fingers each, ABBA with A's drains at the ends, pfet_01v8_lvt in
+       wells on their sources
+   * - XMM3, XMM4 and XMM5, XMM6
+     - two fingers each, ABBA with the diode's drains at the ends
+   * - XMMR
+     - 20 fingers of 20/4 um in two rows
+   * - XRLA, XRLB
+     - res_high_po_5p73 side by side between dummy resistors
+   * - XRB, XRZ, XRR
+     - res_high_po_0p35 side by side between dummy resistors
+   * - XCC
+     - 24 units of 25 by 25 um in four columns and six rows on one met3
+       plate
+   * - XCG
+     - 6 units of 24 by 24 um in three columns and two rows
+
+The core has a configuration of its own (signoff/kasgyr_core.toml), which
+holds it to the kit's KLayout and Magic DRC decks, LVS against its
+schematics, a capacitance extraction, and the phase margin of its gyrator
+loop in bench fixtures (benches/core_gyrator.spice). The table below gives
+the figures of ``signoff run signoff/kasgyr_core.toml``, whose verdict was
+SIGNOFF PASS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC
+     - no error in either deck
+   * - LVS
+     - match
+   * - Extraction
+     - 5.37 pF of wiring capacitance, 1.36 pF of it between x and hp
+   * - Gyrator loop phase margin (at least 45 degrees)
+     - 73.0 (tt), 64.1 (ss_cold), 71.3 (ss_hot), 86.4 (ff_hot) degrees
+   * - Planted fault (tap contacts left out)
+     - caught by LVS
+
+The main configuration simulates the extracted core in every bench that
+holds it, with its parallel fingers merged. The table below gives the
+small-signal rows from ``signoff sim signoff/kasgyr.toml BENCH --corner
+CORNER`` runs on that netlist. The whole sign-off run of the main
+configuration has not been made on it yet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - gain (dB)
+     - 26.74
+     - 26.92
+     - 26.17
+     - 24.17
+   * - f_low (MHz)
+     - 0.444
+     - 0.370
+     - 0.352
+     - 0.556
+   * - f_high (MHz)
+     - 224
+     - 194
+     - 180
+     - 261
+   * - noise (nV/rtHz)
+     - 1.88
+     - 1.76
+     - 2.13
+     - 2.27
+   * - gyrator_pm (degrees)
+     - 71.6
+     - 73.9
+     - 71.2
+     - 77.2
+
+8. Verification status
 ======================
 
 The figures of section 4 come from ``signoff run signoff/kasgyr.toml`` on the
-schematic netlists. The controller's testbench and reset test ran in Icarus,
-and its layout came from OpenROAD's stock flow with a 5% derate. The core
-layout, its extraction, the Verilog-A model and the planted faults are not
-built yet, and stand in the pending list of the sign-off configuration.
+schematic netlists, before the core was drawn. The core's layout is signed
+off by its own configuration, and the main configuration now simulates its
+extraction, as section 7 gives. The controller's testbench and reset test
+ran in Icarus, and its layout came from OpenROAD's stock flow with a 5%
+derate. The Verilog-A model and its planted fault are not built yet, and
+stand in the pending list of the sign-off configuration.
 Noise is an estimate from .noise, which ngspice's clocked circuits do not
 change. The power-down current adds the controller's leakage as an estimate
 from the kit's ff_100C_1v95 Liberty, because the controller runs in Icarus.

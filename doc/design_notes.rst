@@ -2,11 +2,13 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first cut, with
-its cause and the fix that went in. The figures come from single-corner
-runs made while designing, either ``signoff sim signoff/kasgyr.toml BENCH``
-at the corner named or an ngspice deck of one block with the same kit
-models, and from the gm/ID tables of ``make tables``.
+Each note records a design failure met while building the first cut and
+drawing its core, with its cause and the fix that went in. The figures come
+from single-corner runs made while designing, either ``signoff sim
+signoff/kasgyr.toml BENCH`` at the corner named or an ngspice deck of one
+block with the same kit models, from the gm/ID tables of ``make tables``,
+and for the layout from ``signoff extract`` and ``signoff run
+signoff/kasgyr_core.toml --only drawn``.
 
 1. Input pair gain limited by the pfet's own output resistance
 ==============================================================
@@ -193,3 +195,96 @@ floating point, so the testbench's reference expected code 30 where the
 model gave 31. The behavioural comparator and the reference now share one
 decision function, and the sweep's end points sit just inside and outside
 the thresholds.
+
+20. Coupling capacitor's plates reversed in the schematic
+=========================================================
+
+The core's schematic wrote Cc as ``XCC hp x``. The first terminal of
+cap_mim_m3_1 is its top plate (capm, reached from met4), so this put the
+met3 bottom plate, with its capacitance to the substrate, on x. The line is
+now ``XCC x hp``, which puts the bottom plate on hp, where the head drives
+it. The kit's model has no plate parasitic, so the schematic's figures do
+not move. In the extraction hp carries 232 fF to vss, and hn 254 fF through
+the dummy met3 plate drawn to match it.
+
+21. Dummy gates left floating
+=============================
+
+The first transistor units drawn by layout/kasgyr_core.py (two fingers and a
+dummy at each end) extracted as three devices in place of one, with two gate
+nets of their own. The dummy's poly stopped at the 0.13 um endcap, 0.07 um
+short of its tie pad. Each dummy finger now runs up into its pad, which li
+ties to the outer diffusion region, so LVS drops the dummies as shorted
+devices.
+
+22. li enclosure of the diffusion contacts
+==========================================
+
+The first whole core failed li.5 at 1114 places in KLayout's deck and 4456
+in Magic's. The licon column of each source and drain region was spread to
+within 0.04 um of the diffusion's ends, and the li strip, only as wide as
+the licon, enclosed the end contacts by 0.06 um along the strip. The
+contacts now keep 0.06 um from the diffusion's ends, so the li strip, which
+overhangs the diffusion by 0.02 um, encloses them by the 0.08 um that the
+rule asks in one direction.
+
+23. Poly resistor implant spacing
+=================================
+
+psdm.1 (0.38 um) failed between neighbouring res_high_po_5p73 loads. The
+resistor cell was as wide as the rpm spacing asks, but the resistor's psdm
+reaches 0.775 um past its poly, further than its rpm. The cell width now
+also allows both psdm overhangs and 0.4 um between them, and the row's
+substrate tap keeps 1.3 um from the poly ends for the same reason.
+
+24. Bar-shaped vias at the resistor heads
+=========================================
+
+via.1a_b failed at every resistor head, where the via1 was drawn as one
+0.15 by 0.6 um bar. Outside the kit's own module cuts a via1 must be a
+0.15 um square, so each head now carries a column of square vias.
+
+25. Resistor heads shorted across their row
+===========================================
+
+The first extraction of the whole core reported vss shorted to hn, o1a, o1b
+and x. The channel's verticals were claimed for each group as a whole, so
+the met2 stub from a resistor head to its net's vertical could cross the
+heads of its neighbours. Each resistor now claims its verticals within its
+own cell.
+
+26. Whole-circuit benches slow on the finger-by-finger extraction
+=================================================================
+
+With the core's layout key set, the wakeup bench at tt took 8 min 40 s, in
+place of 2 min 20 s on the schematic, over the same 17,903 time points.
+Magic writes each of the core's 644 fingers and dummies as a device of its
+own, where the schematic gives one device with m. tools/merge_fingers.py
+merges fingers of one size on the same nets into one device with m and mult
+equal to their count, and keeps every wiring capacitor. The main
+configuration simulates that netlist as the core's extraction, and signoff
+checks it against the schematic and against Magic's capacitance. The
+wakeup bench then took 2 min 57 s and gave the same t_wake_us (2.569) and
+gain (27.07 dB) as the finger-by-finger netlist, and the ac bench the same
+gain and corners to four digits. The core's own configuration keeps Magic's
+netlist.
+
+27. Noise shares of the flat core
+=================================
+
+On the extracted core the noise bench printed a zero share for the input
+pair and the gyrator, because the extraction is one flat subcircuit with
+renumbered devices. The post script now prints the core's share as a whole
+(1.54 nV/rtHz at tt), and the pair and gyrator shares only where the core is
+simulated from its schematic.
+
+28. Planted Rb fault in a drawn block
+=====================================
+
+The planted fault that draws Rb a decade long changed only the gyrator's
+schematic. Once the core was simulated from its layout, that change no
+longer reached the benches, so the fault could not move gyrator_pm. The
+patch now carries the same slip into the layout script's resistor table,
+and the fault's build remakes the extraction. gyrator_pm then reads 17.2 to
+18.1 degrees over the four corners (the gyrator bench in the fault's copy),
+against 71.2 to 77.2 degrees without it.

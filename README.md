@@ -38,13 +38,20 @@ offset with a current DAC and a StrongARM comparator.
 ## Results
 
 The figures below come from the sign-off run that `make test` made on a
-clean clone with an empty HOME, on schematic netlists (no block is drawn yet),
+clean clone with an empty HOME, on schematic netlists before the core was drawn,
 at the specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
 ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with five mismatch seeds
 for the offset rows and ten for CMRR. That CI run took 755 s on 8 cores.
 Its verdict was SIGNOFF OPEN, so the design is not signed off. Rows not yet
 met stand in [signoff/pending](signoff/pending) with their reasons. servo_residue is a row of the project's own configuration, for a
 case of the design review.
+
+The core (input pair, gyrator and Cc) is now drawn, and the main
+configuration simulates its extraction. Its own configuration,
+signoff/kasgyr_core.toml, passed with no DRC error, an LVS match and its
+gyrator loop's phase margin at every corner. The small-signal rows on the
+extracted core, from single-corner runs, are in the datasheet's section 7.
+The whole sign-off run has not been repeated on the extracted core.
 
 <!-- results begin: written by tools/results.py -->
 Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and samples that each row names.
@@ -83,23 +90,28 @@ The project needs the `signoff` command, which judges every row of the
 specification; only a last line of SIGNOFF PASS is signed off. It also needs
 ngspice 45 with XSPICE's d_cosim, Icarus Verilog 13, Yosys with read_slang,
 OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, and
-Python 3.11 with pytest.
+Python 3.11 with pytest and gdstk (from PyPI). signoff judges the drawn
+core with Magic, netgen and KLayout.
 
 | Command | What it does |
 |---|---|
 | `make` | builds the controller for co-simulation and runs the whole circuit at tt (the wake-up bench) |
 | `make test` | builds, runs the Python tests, then `signoff run` on each configuration in signoff/ |
 | `make tables` | writes the gm/ID and inverter delay tables to build/tables |
+| `make gds` | draws the core to build/gds/kasgyr_core.gds |
+| `make extract` | extracts the core and merges its parallel fingers for the whole-circuit benches |
+| `make png` | writes the core's picture, doc/core_layout.png |
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | one SPICE subcircuit a block, and the top level |
+| layout/ | the gdstk script that draws the core |
 | rtl/ | the controller |
 | benches/ | ngspice benches and their measurement scripts |
 | flow/ | the controller's OpenROAD flow |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review and design notes |
 | tests/ | Python tests and the controller's testbenches |
-| tools/ | gm/ID tables, measurement code, leakage estimate |
+| tools/ | gm/ID tables, measurement code, leakage estimate, finger merge, layout picture |
