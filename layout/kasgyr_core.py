@@ -72,6 +72,9 @@ CAPACITORS = {
 #   centroid    two devices on one source, ABBA by finger pairs (or by single
 #               fingers where each device has two)
 # Every strip has a dummy finger at each end, tied to its neighbour region.
+# The well is "n", "lvt" (n with lvtn) or "" (substrate) for transistors. A
+# "res" group lists its resistors from the left, where a dummy takes its
+# neighbour's size, and a "mim" group names its array.
 #   group          row  body    well    strips (pattern, instances, fingers)
 GROUPS = [
     ("tail",       "A", "vdd",  "n",   [("array", ("XMT",), 60)] * 5),
@@ -405,7 +408,7 @@ class Resistor:
             c.mcons(x - inner, min(near, far) + 0.07, x + inner, max(near, far) - 0.07)
             metal = max(half - 0.02, 0.125)
             c.box("met1", x - metal, min(near, far) + 0.01, x + metal, max(near, far) - 0.01)
-            heads.append((y + sign * (body + self.HEAD / 2)))
+            heads.append(y + sign * (body + self.HEAD / 2))
         return heads
 
 
@@ -459,6 +462,8 @@ class Mim:
 # Groups
 # ---------------------------------------------------------------------------
 class Group:
+    """One well's worth of strips, a row of resistors, or Cg, with its verticals."""
+
     def __init__(self, name, row, body, well, parts):
         self.name, self.row, self.body, self.well, self.parts = name, row, body, well, parts
         self.pins = []      # (net, kind, x0, x1, y0, y1) in core coordinates
@@ -471,6 +476,8 @@ class Group:
                 if len(kinds) > 1 or len(sizes) > 1:
                     raise ValueError(f"{name}: {instances} differ in kind or size")
                 (kind,), ((w, l),) = kinds, sizes
+                if any(DEVICES[name][4] != body for name in instances):
+                    raise ValueError(f"group {self.name} has its well on {body}, unlike {instances}")
                 self.strips.append(Strip(kind, w, l, *finger_order(pattern, instances, fingers)))
             natural = max(strip.width for strip in self.strips) + 1.0
             self.height = sum(strip.height - TAP for strip in self.strips) + TAP
@@ -538,8 +545,6 @@ class Group:
         if self.well:
             c.box("nwell", self.x0 - HALO, self.y0 - HALO, self.x1 + HALO, self.y1 + HALO)
         if self.well == "lvt":
-            for strip in self.strips:
-                pass
             c.box("lvtn", self.x0 - 0.1, self.y0 + TAP + 0.3, self.x1 + 0.1, self.y1 - TAP - 0.3)
 
     def draw_resistors(self, canvas):
@@ -638,6 +643,19 @@ def build():
     cell = library.new_cell("kasgyr_core")
     c = Canvas(cell)
     groups = [Group(*entry) for entry in GROUPS]
+
+    # Every finger of the device table is placed once
+    placed = dict.fromkeys(DEVICES, 0)
+    for entry in GROUPS:
+        for part in entry[4]:
+            if isinstance(part, tuple):
+                pattern, instances, fingers = part
+                for name in instances:
+                    placed[name] += fingers // len(instances)
+    wrong = [f"{name} ({count} of {DEVICES[name][7]})" for name, count in placed.items()
+             if count != DEVICES[name][7]]
+    if wrong:
+        raise ValueError(f"fingers placed differ from the device table: {', '.join(wrong)}")
 
     # Channel tracks
     tracks, y = {}, 0.0
