@@ -7,10 +7,12 @@ CORNERS     := tt ss_cold ss_hot ff_hot
 CONFIGS     := $(wildcard signoff/*.toml)
 CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all build tables test pytest signoff results plots clean mismatch
+LYP         := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+
+.PHONY: all build gds extract png tables test pytest signoff results plots clean mismatch
 
 # Main job: the whole circuit at the typical corner
-all: build
+all: build extract
 	signoff sim signoff/kasgyr.toml wakeup --corner tt
 
 build: build/ctrl.vvp
@@ -21,6 +23,23 @@ build/ctrl.vvp: rtl/kasgyr_ctrl.sv
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s kasgyr_ctrl -o $@ $< \
 	    -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
 
+# Core layout, drawn afresh on every call since it takes a second
+gds:
+	python3 layout/kasgyr_core.py build/gds/kasgyr_core.gds
+
+# Core netlist for the whole-circuit benches: Magic's extraction, matched to
+# the schematic, with parallel fingers merged so that ngspice evaluates each
+# device once
+extract: gds
+	signoff extract signoff/kasgyr_core.toml kasgyr_core
+	python3 tools/merge_fingers.py build/extracted/kasgyr_core.spice \
+	    build/extracted/kasgyr_core_merged.spice
+
+# Picture of the core layout for the documents
+png: gds
+	klayout -zz -rd gds=build/gds/kasgyr_core.gds -rd png=doc/core_layout.png \
+	    -rd lyp=$(LYP) -r tools/layout_png.py
+
 # gm/ID and delay tables for sizing
 tables:
 	for corner in $(CORNERS); do python3 tools/gmid.py build/tables --corner $$corner || exit 1; done
@@ -30,7 +49,7 @@ test: build pytest signoff
 pytest:
 	python3 -m pytest -q tests
 
-signoff: build
+signoff: build extract
 	@echo "pending rows (signoff/pending):"
 	@cat signoff/pending
 	for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -50,7 +69,7 @@ plots:
 # Trimmed-offset distribution over 30 mismatch seeds at the two extreme
 # corners, outside CI (about 60 whole-circuit runs)
 MISMATCH_RUN := signoff sim signoff/kasgyr.toml trim --corner ss_cold,ff_hot --samples 30
-mismatch: build
+mismatch: build extract
 	$(MISMATCH_RUN) -j $(shell nproc) --out build/signoff/mismatch
 	python3 tools/mismatch.py build/signoff/mismatch/spec/values.csv \
 	    "make mismatch, which runs $(MISMATCH_RUN)" > build/mismatch.rst
