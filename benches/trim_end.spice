@@ -2,13 +2,16 @@ kasgyr trim_end bench: trim with the offset DAC near the end of its range
 * ---------------------------------------------------------------------------
 * trim_end.spice    offset trim near a DAC end and drift after rdy
 * ---------------------------------------------------------------------------
-* A bench resistor from vdd into outp stands for a large second-stage
-* offset, about 200 mV at ff_hot, so that the search ends near one end of
-* the DAC. The record runs to 10 us as in the trim bench, and the drift is
-* the output's DC change from just after rdy to the end.
+* Bench resistors from vdd into outp and from outn to ground stand for a
+* large second-stage offset, about 190 mV at ff_hot, so that the search ends
+* near one end of the DAC. They are equal, so that both outputs keep the same
+* impedance for the comparator's kickback. The record runs to 10 us as in
+* the trim bench, and the drift is the output's DC change from just after
+* rdy to the end.
 .include benches/whole.spice
 
-Roff   vdd    outp   4.3k
+Roffp  vdd    outp   8.2k
+Roffn  outn   0      8.2k
 
 .control
 save vdd pd rdy hp hn outp outn i(vdd) i(vhead) i(viref)

@@ -288,3 +288,94 @@ patch now carries the same slip into the layout script's resistor table,
 and the fault's build remakes the extraction. gyrator_pm then reads 17.2 to
 18.1 degrees over the four corners (the gyrator bench in the fault's copy),
 against 71.2 to 77.2 degrees without it.
+
+29. Gain out of its window where supply and process cross
+=========================================================
+
+At ff, 1.62 V, 85 C the ac bench gave 22.65 dB, and at ss, 1.98 V, -20 C
+29.02 dB. An operating point of the chain at eight corners (the four locked
+ones, both supply crossings, and ff and ss with the other side's passives)
+showed three causes. The standard pfet tail unit (W = 4, L = 1) needed
+1.27 V of Vsg and left triode only above 0.4 V of Vsd, so at 1.62 V the
+first stage's tail (0.17 to 0.24 V) and the second stage's (0.14 to 0.19 V)
+carried 15% to 30% less than their mirror ratio. The pair at L = 0.15 has a
+gm/gds of 5 at ff_hot, which cost the first stage 30% of g1 Rl. The beta
+multiplier's core current rose 9% from 1.62 to 1.98 V, because its L = 0.5
+pfets see drain voltages that follow the supply.
+
+Every tail on pbias is now an lvt unit (W = 8, L = 1, Vsg 0.75 V at tt),
+with the bias generator's output diode of the same unit. The pair runs at
+L = 0.2, where gm/gds is 18 to 45 at the same gm/ID, with lvt cascodes. The
+second stage's pair runs at L = 0.2. The beta multiplier's pfets run at
+L = 2 and its nfet mirror at L = 4, which holds its current within 4.5% over
+the supply range. The ac bench then gives 25.1 to 27.2 dB at all eight
+corners on the schematic. Two other candidates failed. A pair at L = 0.15
+with lvt cascodes gained 0.08 V of tail headroom at ss_cold but gave 22.3 dB
+at ff, 1.62 V. An lvt second-stage pair at L = 0.5 kept its tail saturated
+everywhere, but its gm/gds at ff_hot left 23.3 dB at ff, 1.62 V.
+
+The first stage's tail still has only 0.17 V at ss, -20 C and 1.62 V, where
+it carries 18% less than its ratio. That corner and ss at 1.98 V bound the
+gain (25.1 and 27.2 dB on the extracted core).
+
+30. Cascode bias in triode
+==========================
+
+The cascode bias of the first cut put the replica sink XMNS in triode, with
+vcg at 0.11 V at tt (operating point of the chain). A standard cascode at
+L = 0.18 needs a Vsg as large as the pair's, and the pair's gates sit at
+hn, so the cascode gate had to sit within 0.15 V of ground. The cascodes
+are now lvt at the pair's current density, and the replica XMCR with them,
+which raises vcg to 0.48 to 0.64 V over the corners. The ac bench prints the
+pair's Vsd (0.32 to 0.43 V) and the cascode's (0.23 to 0.84 V) at codes 12
+and 15.
+
+31. DAC step after the second stage changed
+===========================================
+
+With R2 raised to 0.96 kohm and the pair's output resistance no longer in
+parallel with it, the DAC's step grew to 27.4 mV at ss_hot (dac bench),
+above the 22 mV that the offset budget allows. The unit is now W = 12.9 in
+place of 15.5, which gives a step of 23.0 mV at ss_hot and a span of
+249 mV at ff_hot, the corner that bounds the span.
+
+32. Kick at the end of fast settle
+==================================
+
+The servo's error at the first strobe was 4.8 mV at the output at tt
+(wakeup bench). A record of the integrator at tt showed its cause: when
+fast settle ended, the T3/T4 mirror's diode fell by 70 mV, and the charge
+on its W = 20, L = 4 gates reached Cg through XMM4 before the mirror
+settled. That stepped Cg by 7 mV, and the servo took the whole normal
+phase to pull back the 4 mV that it left at the first stage. Three
+attempts failed before the fix. Extra mirror devices switched in at their
+gates in fast settle shared charge with d3 and threw the first stage 36 mV
+off at the start of fast settle. The same devices switched in their drains
+moved d3 by 30 mV at the end of fast settle, because the drain switches and
+the tail switch do not open together. A shorter fast phase (15 cycles, and
+65 of normal settling) gave 1.7 mV at tt and no better at ss_cold. The
+mirror is now W = 5, L = 1 (the replica diode with it), a sixteenth of the
+gate area at the same density, and fast settle adds RzF in series with Rz
+for damping at its fourfold integrator gain. The error at the first strobe
+is then 0.16 mV at tt and 0.20 mV at ff_hot.
+
+At ss_cold and ss_hot it stays at 8.7 and 5.7 mV. There the head current
+still falls after the filter bypass opens (7.97 mA at hold release and
+7.80 mA at the end of the record at ss_cold), and the servo follows the
+head's slow voltage change with a lag.
+
+33. DAC gate pull-up leaking after the trim
+===========================================
+
+The trim_end bench pushes the search near one end of the DAC with a bench
+resistor into outp. At ff_hot the output's DC moved 6.6 mV between rdy and
+the end of the record with the W = 1, L = 0.15 pull-up on dgate, and
+0.63 mV with a W = 0.42, L = 1 pull-up. The long one is in the design.
+
+34. DAC bench fed from a standard-pfet diode
+============================================
+
+After the tails moved to lvt units, the dac bench still made pbias with its
+own standard pfet diode, so the second stage's tail ran at several times
+its current and the outputs sat at 1.6 V. The bench's diode is now the lvt
+tail unit, as in the bias generator.
