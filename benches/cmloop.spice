@@ -19,7 +19,7 @@ Vimr3   imr3  0     {vdd}
 * ---------------------------------------------------------------------------
 * Block, head and amplifier load
 * ---------------------------------------------------------------------------
-Xdut    vdd 0 hp hn iref imr0 imr1 imr2 imr3 pd byp kasgyr_headbias
+Xdut    vdd 0 hp hn iref imr0 imr1 imr2 imr3 pd byp sm sense kasgyr_headbias
 Xhead   hp hn head
 Cgatep  hp    0     1p
 Cgaten  hn    0     1p
@@ -28,11 +28,12 @@ Cx      x     0     1p
 * keeps x defined at DC, far below the coupling path's admittance
 Rx      x     0     1g
 
-* current half of the loop probe, into the OTA side of Vloop
-Iprobe  0     xdut.sense dc 0 ac 0
+* Tian's probe between the divider's output and the OTA's input
+Vloop   sm    sense dc 0 ac 0
+Iprobe  0     sense dc 0 ac 0
 
 .options num_threads=1
-.save v(hp) v(hn) v(xdut.sm) v(xdut.sense) i(v.xdut.vloop)
+.save v(hp) v(hn) v(sm) v(sense) i(vloop)
 
 .control
 op
@@ -42,16 +43,16 @@ echo "i_head_ma = $&ihead"
 echo "v_cm = $&vcm"
 
 * voltage injection
-alter @v.xdut.vloop[acmag] = 1
+alter @vloop[acmag] = 1
 ac dec 40 1k 1g
-let va = v(xdut.sm)
-let vb = v(xdut.sense)
+let va = v(sm)
+let vb = v(sense)
 
 * current injection
-alter @v.xdut.vloop[acmag] = 0
+alter @vloop[acmag] = 0
 alter @iprobe[acmag] = 1
 ac dec 40 1k 1g
-let ia = i(v.xdut.vloop)
+let ia = i(vloop)
 let ib = ia + 1
 
 * Tian's combination of the two loop gains

@@ -10,7 +10,7 @@
 .subckt kasgyr_analog vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd
 + hold byp fast strobe dac0 dac1 dac2 dac3 dac4 half comp
 XBIAS vdd vss pd pbias                                       kasgyr_biasgen
-XHEAD vdd vss hp hn iref imr0 imr1 imr2 imr3 pd byp          kasgyr_headbias
+XHEAD vdd vss hp hn iref imr0 imr1 imr2 imr3 pd byp cms cms  kasgyr_headbias
 XCORE vdd vss hp hn o1a o1b pbias hold fast x x              kasgyr_core
 XST2  vdd vss o1a o1b outp outn pbias iref byp pd
 +     dac0 dac1 dac2 dac3 dac4 half                          kasgyr_stage2

@@ -1,7 +1,10 @@
 * ---------------------------------------------------------------------------
 * kasgyr_headbias.spice    head bias DAC, sink and common-mode loop
 * ---------------------------------------------------------------------------
-.subckt kasgyr_headbias vdd vss hp hn iref imr0 imr1 imr2 imr3 pd byp
+* The sense divider's output sm and the OTA's input sense are separate ports,
+* joined at the level above, so that the cmloop bench can break the
+* common-mode loop without an element inside the block.
+.subckt kasgyr_headbias vdd vss hp hn iref imr0 imr1 imr2 imr3 pd byp sm sense
 
 * ---------------------------------------------------------------------------
 * Control logic
@@ -201,8 +204,6 @@ XSn3    sn3   onn3  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=8 ad=5.8 a
 XRsp    hp    sm    vss   sky130_fd_pr__res_high_po_0p35 L=200
 XRsn    hn    sm    vss   sky130_fd_pr__res_high_po_0p35 L=200
 XRsg    sm    vss   vss   sky130_fd_pr__res_high_po_0p35 L=300.5
-* 0 V loop break where the cmloop bench injects its probe
-Vloop   sm    sense dc 0
 
 * The 0.45 V reference is half iref in poly and half a supply fraction, so
 * that the poly spread and the supply spread of the corners largely cancel.
