@@ -138,13 +138,15 @@ XSrs    srs   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1.92 L=0.15 ad=0.56 as
 XRrs    srs   rrs   vss   sky130_fd_pr__res_high_po_5p73 L=134.8
 XPrs    ns    pg    rrs   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
-* While byp is high, two more copies triple the reference current, so that
-* the sink gate comes up with the DAC gate and the common mode does not run
-* to vdd at wake-up.
-XSrb    srb   unon  vdd   vdd   sky130_fd_pr__pfet_01v8 W=3.84 L=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
-XRrba   srb   rrb   vss   sky130_fd_pr__res_high_po_5p73 L=134.8
-XRrbb   srb   rrb   vss   sky130_fd_pr__res_high_po_5p73 L=134.8
-XPrb    ns    pg    rrb   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* While byp is high, twenty more copies raise the reference current 21
+* times, so that ns charges the 48 pF of the gate filter as fast as the DAC
+* gate comes up and the common mode does not run to vdd at wake-up. Their
+* gate is pref, not pg, so that the step when they turn off does not land
+* on the DAC gate as its filter opens. Each of their resistors is one
+* twentieth of the unit's, heads included.
+XSrb    srb   unon  vdd   vdd   sky130_fd_pr__pfet_01v8 W=38.4 L=0.15 ad=11.1 as=11.1 pd=77.38 ps=77.38
+XRrb    srb   rrb   vss   sky130_fd_pr__res_high_po_5p73 L=5.52
+XPrb    ns    pref  rrb   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 m=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * reference cell, 40 uA, a 3/47 copy of the LSB cell; the 9.5 kohm drain
 * resistor brings its drain down to the sink's drain voltage
@@ -153,18 +155,24 @@ XRns    sns   ssn   vss   sky130_fd_pr__res_high_po_5p73 L=32.2
 XSns    ssn   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1.28 L=0.15 ad=0.37 as=0.37 pd=3.14 ps=3.14
 XRnd    ns    nsd   vss   sky130_fd_pr__res_high_po_0p35 L=8.6
 XDns    ns    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* two more cells while byp is high
-XNsb    nsdb  ns    snb   vss   sky130_fd_pr__nfet_01v8 W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-XRnba   snb   ssb   vss   sky130_fd_pr__res_high_po_5p73 L=32.2
-XRnbb   snb   ssb   vss   sky130_fd_pr__res_high_po_5p73 L=32.2
-XSnsb   ssb   uon   vss   vss   sky130_fd_pr__nfet_01v8 W=2.56 L=0.15 ad=0.74 as=0.74 pd=6.28 ps=6.28
-XRndb   ns    nsdb  vss   sky130_fd_pr__res_high_po_0p35 L=3.8
+* twenty more cells while byp is high
+XNsb    nsdb  ns    snb   vss   sky130_fd_pr__nfet_01v8 W=6 L=0.5 m=20 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XRnba   snb   ssb   vss   sky130_fd_pr__res_high_po_5p73 L=2.06
+XRnbb   snb   ssb   vss   sky130_fd_pr__res_high_po_5p73 L=2.06
+XSnsb   ssb   uon   vss   vss   sky130_fd_pr__nfet_01v8 W=25.6 L=0.15 ad=7.42 as=7.42 pd=51.78 ps=51.78
+XRndb   ns    nsdb  vss   sky130_fd_pr__res_high_po_5p73 L=7.12
 
-* gate filter, 2 Mohm with 4 pF and the sink gates, corner near 10 kHz
+* Gate filter, 2 Mohm with 48 pF and the sink gates, corner near 1.5 kHz.
+* The sink's gate-drain capacitance couples hn onto ng. With 4 pF here, ng
+* followed hn by 9.5% at signal frequencies and hn presented 4.3 mS against
+* the source's 1.0 mS at hp, which turned 6% of a common-mode signal into a
+* difference. 48 pF holds ng still and brings hn down to 1.4 mS.
 XRfn    ns    ng    vss   sky130_fd_pr__res_high_po_0p35 L=2000
-XCfn    ng    vss   sky130_fd_pr__cap_mim_m3_1 W=45 L=45
-XBnn    ns    byp   ng    vss   sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBnp    ns    bypb  ng    vdd   sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCfn    ng    vss   sky130_fd_pr__cap_mim_m3_1 W=45 L=45 m=12 mult=12
+* The bypass is wide because at 1.62 V its nfet has little overdrive with ng
+* near 0.9 V, and it must charge the 48 pF within the Start phase.
+XBnn    ns    byp   ng    vss   sky130_fd_pr__nfet_01v8 W=40 L=0.15 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XBnp    ns    bypb  ng    vdd   sky130_fd_pr__pfet_01v8_lvt W=40 L=0.35 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XDng    ng    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The LSB cell is 0.627 mA with 0.1 V of degeneration at 10 mA (121 ohm of
@@ -229,9 +237,9 @@ XSsl    ssl   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=18.7 L=0.15 ad=5.42 as
 XDsg    sg    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The head's common mode is resistive up to about 40 MHz (the source and
-* sink output resistances), so the OTA's integrator on 1.25 pF sets the
-* crossover near 1.8 MHz, and the 3.9 kohm zero at 33 MHz holds the phase
-* at the low codes.
+* sink output resistances, about 400 ohm), so the OTA's integrator on
+* 1.25 pF sets the crossover at 2.6 to 4.9 MHz over the corners, and the
+* 3.9 kohm zero at 33 MHz holds the phase at the low codes.
 XRzero  sg    zz    vss   sky130_fd_pr__res_high_po_0p35 L=3
 XCzero  zz    vss   sky130_fd_pr__cap_mim_m3_1 W=25 L=25
 
