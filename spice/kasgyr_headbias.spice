@@ -230,8 +230,11 @@ XPb     sg    vref  tail  vdd   sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2
 XNa     oa    oa    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNbo    sg    oa    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* slice, 1/16 of the code-15 sink, degenerated like the main sink
-XNsl    hn    sg    rsl   vss   sky130_fd_pr__nfet_01v8 W=88 L=0.5 ad=25.5 as=25.5 pd=176.6 ps=176.6
+* Slice, 1/16 of the code-15 sink, degenerated like the main sink. It is
+* lvt because the OTA's output stays in saturation only up to about 0.8 V at
+* ff, 1.62 V and 85 C, where a regular nfet needed 0.89 V at its gate and
+* the loop's gain at low frequencies fell to 2.4.
+XNsl    hn    sg    rsl   vss   sky130_fd_pr__nfet_01v8_lvt W=88 L=0.5 ad=25.5 as=25.5 pd=176.6 ps=176.6
 XRsl    rsl   ssl   vss   sky130_fd_pr__res_high_po_5p73 L=1
 XSsl    ssl   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=18.7 L=0.15 ad=5.42 as=5.42 pd=37.98 ps=37.98
 XDsg    sg    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
