@@ -2,8 +2,8 @@
 Design notes
 ============
 
-Each note records a design failure met while building the first cut, with
-its cause and the fix that went in. The figures come from single-corner
+Each note records a design failure met while building and revising the
+design, with its cause and the fix that went in. The figures come from single-corner
 runs made while designing, either ``signoff sim signoff/kasgyr.toml BENCH``
 at the corner named or an ngspice deck of one block with the same kit
 models, and from the gm/ID tables of ``make tables``.
@@ -193,3 +193,82 @@ floating point, so the testbench's reference expected code 30 where the
 model gave 31. The behavioural comparator and the reference now share one
 decision function, and the sweep's end points sit just inside and outside
 the thresholds.
+
+20. Common-mode rejection lost at the sink's filtered gate
+==========================================================
+
+The cmrr bench gave 24.7 dB at tt (23.8 to 25.5 dB over its ten seeds). An
+.ac of the same chain at tt, with a current injected at hp and then at hn,
+gave each terminal's admittance to ground from the impedance matrix: hp
+presented 1.0 mS and 1.7 pF, hn 4.3 mS and 1.9 pF, both flat from 20 to
+100 MHz. The capacitances matched and the conductances did not, and a
+difference of 3.3 mS against the head's 49 mS (two times 1/41 ohm) accounts
+for the 6.3% of a common-mode drive that appeared between hp and hn.
+Zero-volt meters in series with each part showed that the sink's drains
+alone carried 4.3 mS, against 0.9 mS below 1 kHz in a deck of the block with
+its terminals forced. The sink's gate-drain capacitance moved ng by 9.5% of
+hn above the gate filter's corner, because ng was held only by 4 pF, and the
+sink's lightly degenerated transconductance turned that swing into 3.4 mS.
+The DAC gate pg, loaded by the DAC's much larger gates, moved by 2.7% of hp
+and added 0.38 mS on the other side. The slice, M2's gate, Rb and the sense
+divider together added less than 0.1 mS.
+
+The sink's gate filter capacitor is now 48 pF. In a sweep of that capacitor
+(an ngspice deck of the cmrr bench, nominal), 16, 32, 48 and 64 pF gave
+35.8, 45.1, 52.9 and 53.5 dB at tt, and 48 pF gave the best worst figure
+over the four corners and the four crossed corners (41.1 dB, at ss, 1.62 V
+and -20 C with low res and cap). With it, hn presents 1.4 mS at 100 MHz, and
+the cmrr bench gives 50.7 dB at tt and 45.1 to 55.1 dB over the ten seeds.
+Note that x still follows hp only within 0.7% at 100 MHz, from its own
+capacitance against Cc in the core, which alone would hold the figure near
+43 dB with perfectly matched terminals.
+
+Matched terminals send about two fifths of every noise current at hn through
+the head, where a fifth went before. The head bias share of the input noise
+rose from 0.79 to 1.36 nV/rtHz and the total from 1.89 to 2.17 nV/rtHz
+(noise bench, tt), and from 2.24 to 2.50 nV/rtHz at ff_hot. The gain rose by
+0.1 dB at tt (ac bench), because hn no longer loads the head's signal.
+
+21. Sink gate too slow at wake-up with the larger filter capacitor
+==================================================================
+
+With only the gate filter capacitor raised to 48 pF, the wakeup bench gave
+4.8 mA of head current and -4.0 dB of gain at tt, and 2.6 mA and -18.6 dB at
+ss_hot. A transient of the same deck at tt showed the cause. The boosted
+sink reference (120 uA during the Start phase) could charge 48 pF at only
+about 2 V/us, so the source DAC came up first and drove the common mode
+towards vdd, and ng had reached only 0.66 V of its 0.90 V when the bypass
+opened. The 2 Mohm filter then held it there.
+
+The reference boost now has twenty copies in place of two, each side with
+one resistor of a twentieth of the unit's value, and its pfets take their
+gate from pref. When they were on pg, turning them off stepped pg by 9 mV
+just as its filter opened, and the head current settled 1.7% high (same
+transient). At ss_hot the W = 4 bypass left ng 0.1 V below ns at the end of
+Start, because its nfet has little overdrive at 1.62 V, and the head current
+stayed at 6.8 mA (wakeup bench). The bypass devices are now W = 40. The
+wakeup bench now gives 2.57 us at tt, ss_hot and ff_hot and 2.68 us at
+ss_cold, with the head current at hold within 0.25% of its final value at
+tt, ss_hot and ff_hot and 1.4% at ss_cold (2.4% before the change).
+
+22. Common-mode OTA out of saturation at ff, 1.62 V and 85 C
+============================================================
+
+The cmloop bench at ff, 1.62 V, 85 C with low res and cap (a crossing of the
+specification's ranges, run from a scratch configuration that adds it) gave
+a phase margin of 122 degrees, but a loop gain of only 7.7 dB at 1 kHz,
+against 36 dB at tt. The slice needed 0.89 V at its gate, while the OTA's
+output pfet XPb leaves saturation above about 0.8 V there, with its tail at
+vref plus one lvt source-gate voltage (1.06 V). An operating point of the
+same deck gave XPb a drain-source voltage of 0.16 V against 0.24 V of
+saturation. The first cut gave 7.9 dB at the same crossing.
+
+The slice is now lvt, which brings its gate to 0.79 V and the loop gain at
+1 kHz to 17.6 dB at that crossing and from 21 to 33 dB at ff_hot (cmloop
+bench), with 78 to 95 degrees of margin at the four corners and the four
+crossings. With the loop now holding the common mode at its reference, that
+crossing sits at 0.545 V with hn at 0.377 V, where hn presents 2.5 mS
+against 1.3 mS at hp, and the cmrr bench there falls from 50.3 to 37.7 dB
+(nominal). The reference follows the poly and the supply, which cancel at
+the four corners and add at the crossings (vref from 0.385 to 0.534 V), so
+that figure is left to a review of the reference.
