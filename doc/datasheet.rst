@@ -118,13 +118,13 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
      - 0.03 to 0.63 us
      - bias starts; iref filters bypassed; x held on hn; integrator reset
    * - Fast settle
-     - 30
-     - 0.63 to 1.23 us
+     - 15
+     - 0.63 to 0.93 us
      - filter bypass opens one cycle before hold; integrator tail raised
-       four times
+       four times, with more damping resistance
    * - Settle
-     - 50
-     - 1.23 to 2.23 us
+     - 65
+     - 0.93 to 2.23 us
      - servo at its normal bandwidth
    * - Search
      - 15

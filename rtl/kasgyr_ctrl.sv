@@ -5,8 +5,8 @@
 
 module kasgyr_ctrl #(
     parameter int START_CYCLES  = 30,
-    parameter int FAST_CYCLES   = 30,
-    parameter int SETTLE_CYCLES = 50,
+    parameter int FAST_CYCLES   = 15,
+    parameter int SETTLE_CYCLES = 65,
     parameter int STEP_CYCLES   = 3
 ) (
     input  logic       clk,

@@ -13,8 +13,8 @@ module tb_kasgyr_ctrl;
     localparam real FAST_GAP_NS  = 1000.0;
 
     localparam int START  = 30;
-    localparam int FAST   = 30;
-    localparam int SETTLE = 50;
+    localparam int FAST   = 15;
+    localparam int SETTLE = 65;
     localparam int STEP   = 3;
     localparam int BITS   = 5;
     localparam int SEARCH = START + FAST + SETTLE;
