@@ -31,7 +31,7 @@ Vcm    cm    0     0.6
 * ---------------------------------------------------------------------------
 * Bias
 * ---------------------------------------------------------------------------
-XMPB   pbias pbias vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=8 L=1 m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB   pbias pbias vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 m=10 mult=10 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Ipb    pbias 0     100u
 
 * ---------------------------------------------------------------------------
@@ -40,7 +40,7 @@ Ipb    pbias 0     100u
 XCORE  vdd 0 hp hn o1a o1b pbias low low xg x   kasgyr_core
 
 * Second stage input pair with its tail and loads
-XMT2   tail2 pbias vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=8 L=1 m=80 mult=80 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT2   tail2 pbias vdd   vdd   sky130_fd_pr__pfet_01v8_lvt W=16 L=2 m=80 mult=80 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XM21   out2a o1a   tail2 tail2 sky130_fd_pr__pfet_01v8 W=10 L=0.2  m=16 mult=16 ad=2.9  as=2.9  pd=20.58 ps=20.58
 XM22   out2b o1b   tail2 tail2 sky130_fd_pr__pfet_01v8 W=10 L=0.2  m=16 mult=16 ad=2.9  as=2.9  pd=20.58 ps=20.58
 XR2A   out2a 0     0     sky130_fd_pr__res_high_po_2p85 L=7.1

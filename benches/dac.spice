@@ -13,7 +13,7 @@ Vbyp  byp   0     0
 Vclk  clk   0     0
 
 * pbias diode, 10 uA unit
-XMPB  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=8 L=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 Ipb   pbias 0     10u
 
 * iref diode, 20 uA sunk by the host

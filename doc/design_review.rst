@@ -6,7 +6,8 @@ The plan was reviewed before any circuit was designed, by reading it
 against the specification, and a second time later for the wake-up and trim
 sequence. The table below keeps each fault that held, with its severity, the
 fix that the design carries and the row or bench figure that now covers it.
-Row names are those of the sign-off configuration.
+Row names are those of the sign-off configurations. The review of the first
+cut follows in its own section.
 
 .. list-table::
    :header-rows: 1
@@ -104,11 +105,100 @@ Row names are those of the sign-off configuration.
      - row offset with seeds at every corner; figure
        wakeup.servo_residue_mv
 
+Review of the first cut
+=======================
+
+The first cut was reviewed in turn, against the specification and the
+plan, with its own sign-off figures and a few runs that no bench of the
+project makes (the supply crossings, an operating point of each stage over
+the supply, the common-mode admittance of each head terminal). The table
+below keeps each fault that held, with the fix and the run that shows it.
+Figures are from the extracted core unless they say otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR12
+     - Gain at the supply crossings. The ac bench gave 22.65 dB at ff,
+       1.62 V, 85 C and 29.02 dB at ss, 1.98 V, -20 C (schematic). The
+       tails' standard pfet units sat in triode at 1.62 V, the pair at
+       L = 0.15 lost its gain to its own output resistance at ff, and the
+       beta multiplier's current rose 9% over the supply range.
+     - high
+     - lvt tail units on pbias, pair at L = 0.2 with lvt cascodes, second
+       stage at L = 0.2, beta multiplier at L = 2 with an L = 4 mirror.
+       The gain is 25.16 dB at ff, 1.62 V and 27.29 dB at ss, 1.98 V.
+       The first stage's tail still has only 0.17 V at ss, -20 C, 1.62 V.
+     - rows gain_ff_low_supply and gain_ss_high_supply; design notes on
+       the resizing
+   * - DR13
+     - CMRR at 100 MHz of 24 dB at tt on every seed. The sink's filtered
+       gate followed hn through the sink's gate-drain capacitance, so hn
+       presented 4.3 mS to ground against 1.0 mS at hp.
+     - medium
+     - Sink gate filter capacitor raised from 4 to 48 pF, with a stronger
+       start-up boost and bypass so that the head current still settles in
+       the Start phase. The balance costs about 0.3 nV/rtHz of noise.
+     - row cmrr over ten seeds (42.8 to 52.9 dB at tt)
+   * - DR14
+     - The cascode bias put XMNS in triode, with vcg at 0.11 V, and the
+       pair's Vsd at 0.16 V at ff_hot.
+     - medium
+     - Cascodes and their replica are lvt at the pair's current density,
+       which raises vcg to 0.48 to 0.64 V.
+     - rows gain and headroom_10ma; the ac bench prints the pair's and the
+       cascode's Vsd at codes 12 and 15
+   * - DR15
+     - Trimmed offset tail at ss_cold, which five seeds a corner cannot
+       show.
+     - medium
+     - The servo residue was brought down where it came from the end of
+       fast settle (DR11). The offset's distribution over 30 seeds at
+       ss_cold and ff_hot is kept in doc/mismatch.rst.
+     - row offset; ``make mismatch``
+   * - DR11
+     - Servo error at the first strobe, 4.8 mV at the output at tt and up
+       to 6.7 mV over the corners in the first cut.
+     - high
+     - Integrator mirror at a sixteenth of its gate area, damping resistor
+       added in fast settle, 15 fast and 65 normal settle cycles. The error
+       is 0.76 mV at tt and 0.08 mV at ff_hot, but 4.2 mV at ss_hot and
+       9.7 mV at ss_cold, where the servo still follows the head's slow
+       voltage change after the filter bypass opens. Still open and listed.
+     - row servo_residue
+   * - DR16
+     - The DAC gate's short pull-up leaks into the 1 Mohm filter after the
+       trim.
+     - low
+     - Pull-up of W = 0.42, L = 1. With the DAC near one end at ff_hot the
+       output moves 0.42 mV after rdy, against 6.6 mV with the short one.
+     - row trim_drift (bench trim_end)
+   * - DR17
+     - An ideal 0 V source stood inside kasgyr_headbias as the common-mode
+       loop's probe point.
+     - low
+     - The loop break is brought out as the ports sm and sense, joined in
+       the top level and opened by the cmloop bench's probe.
+     - row cmloop_pm
+
+Splitting the input pair into two half pairs, one gate on hn and one on hp
+with a coupling capacitor each, was proposed for the CMRR and not taken. The
+half on hp would sit 0.33 to 0.41 V above the other, and its common source
+would need 1.79 V at ss_cold and 10 mA, above the 1.62 V supply. The
+conversion was found at the head terminals (DR13) in any case.
+
 Changes since the review
 ========================
 
-The first cut departs from the reviewed plan in the points below. They have
-not yet had a review of their own.
+The design departs from the reviewed plan in the points below. The review
+of the first cut read their first versions. The versions below came with
+its fixes and have not yet had an independent review of their own.
 
 .. list-table::
    :header-rows: 1
@@ -116,10 +206,11 @@ not yet had a review of their own.
 
    * - Change
      - Reason
-   * - Cascoded input pair, cascodes at L = 0.18 biased from a replica of
-       the tail node
+   * - Cascoded input pair at L = 0.2, lvt cascodes biased from a replica
+       of the tail node, lvt tail units
      - A pfet_01v8 at L = 0.15 has gm/gds of 5 to 11, which alone held the
-       first stage to a gain of 3.4.
+       first stage to a gain of 3.4. Standard tail units sat in triode at
+       1.62 V (DR12).
    * - T3/T4 and T5/T6 in weak inversion without degeneration resistors,
        tails from pbias
      - The split tails' mismatch across R3 moved the servo's null between
@@ -128,7 +219,8 @@ not yet had a review of their own.
    * - Damping of fast settle by Rz in series with Cg, no proportional path
      - A proportional path carries a steady current that steps x when fast
        settle ends.
-   * - Wake-up counts 30, 30 fast, 50, 15 and 1 cycles, rdy at 2.53 us
-     - Fast settle ends 1.02 us before the first strobe.
-   * - Beta multiplier core at L = 0.5 on 3.4 kohm
-     - At the pair's L = 0.15 the gain spread 3.7 dB over corners.
+   * - Wake-up counts 30, 15 fast, 65, 15 and 1 cycles, rdy at 2.53 us
+     - Fast settle ends 1.3 us before the first strobe (DR11).
+   * - Beta multiplier core at L = 2 on 3.4 kohm
+     - At the pair's L = 0.15 the gain spread 3.7 dB over corners, and at
+       L = 0.5 the core current followed the supply (DR12).

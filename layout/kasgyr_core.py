@@ -15,7 +15,7 @@ import gdstk
 # pair drawn as two fingers of half width keeps its common centroid.
 #   instance    kind          drain    gate     source   body     finger W  L      fingers
 DEVICES = {
-    "XMT":   ("pfet_lvt",   "src",   "pbias", "vdd",   "vdd",   8.0,   1.0,   300),
+    "XMT":   ("pfet_lvt",   "src",   "pbias", "vdd",   "vdd",   16.0,  2.0,   300),
     "XM1":   ("pfet",       "c1a",   "x",     "src",   "src",   20.0,  0.2,   60),
     "XM2":   ("pfet",       "c1b",   "hn",    "src",   "src",   20.0,  0.2,   60),
     "XMCA":  ("pfet_lvt",   "o1a",   "vcg",   "c1a",   "c1a",   20.0,  0.35,  60),
@@ -23,7 +23,7 @@ DEVICES = {
     "XMCR":  ("pfet_lvt",   "vcg",   "vcg",   "rep",   "rep",   16.0,  0.35,  1),
     "XMNS":  ("nfet",       "vcg",   "nbias", "vss",   "vss",   4.0,   2.0,   1),
     "XMNB":  ("nfet",       "nbias", "nbias", "vss",   "vss",   2.0,   2.0,   1),
-    "XMPB":  ("pfet_lvt",   "nbias", "pbias", "vdd",   "vdd",   8.0,   1.0,   1),
+    "XMPB":  ("pfet_lvt",   "nbias", "pbias", "vdd",   "vdd",   16.0,  2.0,   1),
     "XFIP":  ("pfet",       "fastb", "fast",  "vdd",   "vdd",   1.0,   0.15,  1),
     "XFIN":  ("nfet",       "fastb", "fast",  "vss",   "vss",   0.5,   0.15,  1),
     "XMT3":  ("pfet_lvt",   "s3",    "pbias", "vdd",   "vdd",   5.2,   2.5,   1),
@@ -48,8 +48,8 @@ DEVICES = {
 # Poly resistors, body on the substrate (vss)
 #   instance    width   L      ends
 RESISTORS = {
-    "XRLA":  (5.73,  3.3,   ("o1a", "vss")),
-    "XRLB":  (5.73,  3.3,   ("o1b", "vss")),
+    "XRLA":  (5.73,  3.1,   ("o1a", "vss")),
+    "XRLB":  (5.73,  3.1,   ("o1b", "vss")),
     "XRR":   (0.35,  14.0,  ("src", "rep")),
     "XRZ":   (0.35,  11.0,  ("g",   "gz")),
     "XRZF":  (0.35,  24.0,  ("gz",  "gz2")),

@@ -38,7 +38,7 @@ XMM4  g     d3    vss  vss  sky130_fd_pr__nfet_01v8 W=5   L=1    ad=1.45 as=1.45
 XRZ   g     gz    vss  sky130_fd_pr__res_high_po_0p35 L=11
 XRZF  gz    gz2   vss  sky130_fd_pr__res_high_po_0p35 L=24
 XMSZ  gz    fastb gz2  vss  sky130_fd_pr__nfet_01v8 W=1   L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 6.9 pF, about 3 mH with A1 = 5.3, f0 near 0.5 MHz at tt
+* 6.9 pF, about 3 mH with A1 = 5.1, f0 near 0.5 MHz at tt
 XCG   gz2   vss   sky130_fd_pr__cap_mim_m3_1 W=24 L=24 m=6 mult=6
 
 * ---------------------------------------------------------------------------

@@ -11,8 +11,9 @@
 
 * Tail
 * 300 lvt units of 10 uA from pbias, 3.1 mA at tt. A standard pfet unit
-* needs 1.27 V of Vsg and leaves triode only above 0.4 V of Vsd.
-XMT  src  pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=8    L=1    m=300 mult=300 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* needs 1.27 V of Vsg and leaves triode only above 0.4 V of Vsd. L = 2,
+* because at L = 1 the units leak 2.6 uA in power-down at ff_hot and 85 C.
+XMT  src  pbias vdd  vdd sky130_fd_pr__pfet_01v8_lvt W=16   L=2    m=300 mult=300 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Pair
 * 1.55 mA a side at gm/ID 14, g1 = 22 mS
@@ -34,11 +35,11 @@ XMCR vcg  vcg   rep  rep sky130_fd_pr__pfet_01v8_lvt W=16   L=0.35 ad=4.64 as=4.
 XMNS vcg  nbias vss  vss sky130_fd_pr__nfet_01v8     W=4    L=2    ad=1.16 as=1.16 pd=8.58  ps=8.58
 XMNB nbias nbias vss vss sky130_fd_pr__nfet_01v8     W=2    L=2    ad=0.58 as=0.58 pd=4.58  ps=4.58
 * one tail unit, 10 uA
-XMPB nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=8    L=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMPB nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Loads
-* Rl sets A1 = 5.3, so that the first stage's outputs stay low enough for
+* Rl sets A1 = 5.1, so that the first stage's outputs stay low enough for
 * the second stage's tail at 1.62 V
-XRLA o1a  vss   vss      sky130_fd_pr__res_high_po_5p73 L=3.3
-XRLB o1b  vss   vss      sky130_fd_pr__res_high_po_5p73 L=3.3
+XRLA o1a  vss   vss      sky130_fd_pr__res_high_po_5p73 L=3.1
+XRLB o1b  vss   vss      sky130_fd_pr__res_high_po_5p73 L=3.1
 .ends kasgyr_inpair

@@ -13,7 +13,7 @@
 
 * Tail
 * 80 lvt units of 10 uA from pbias, 0.8 mA
-XMT   tail  pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=8    L=1    m=80 mult=80 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMT   tail  pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=16   L=2    m=80 mult=80 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Pair
 * 0.42 mA a side, gm2 = 5.1 mS at tt; wells tied to the tail. At L = 0.2
