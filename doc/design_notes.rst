@@ -459,3 +459,20 @@ against 1.3 mS at hp, and the cmrr bench there falls from 50.3 to 37.7 dB
 (nominal). The reference follows the poly and the supply, which cancel at
 the four corners and add at the crossings (vref from 0.385 to 0.534 V), so
 that figure is left to a review of the reference.
+
+38. Power-down leakage of the lvt tails
+=======================================
+
+With the tails moved to lvt units of W = 8, L = 1, the pd bench gave
+5.02 uA at ff_hot and 85 C, over the 5 uA of the stretch row, where the
+first cut had 1.71 uA. An operating point of the macro in power-down put
+2.6 uA in the first stage's tail and 0.7 uA in the second stage's. Their
+gates sit at vdd, but the pair and its loads pull the common source down
+to 0.37 V, and the drain-induced barrier lowering of the L = 1 units at
+1.6 V of Vds raises their leakage. A unit of W = 16, L = 2, at the same
+W/L, leaked 4.9 nA against 8.7 nA (a device deck at ff_hot and 85 C). Every
+tail unit is now W = 16, L = 2. Their four times larger gate area loads
+pbias with about 100 pF, so the bias generator's output diode is twenty
+units (0.2 mA) to keep pbias's slew within the Start phase. The L = 2 units
+also keep their mirror ratio better at low Vsd, which raised the gain at
+ss_cold by 0.4 dB, and the loads were shortened to recentre the gain.

@@ -20,10 +20,49 @@ BEGIN = "<!-- results begin: written by tools/results.py -->"
 END = "<!-- results end -->"
 
 
-def table(rows, specs, run):
+def holds(deck, cell, root, seen=None):
+    """True where the deck, or a file that it includes, names the cell."""
+    seen = set() if seen is None else seen
+    path = os.path.join(root, deck)
+    if path in seen:
+        return False
+    seen.add(path)
+    with open(path) as handle:
+        text = handle.read()
+    if cell in text:
+        return True
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include":
+            if holds(words[1].strip('"'), cell, root, seen):
+                return True
+    return False
+
+
+def drawn_rows(specs, configs, root):
+    """Rows whose bench simulates a drawn cell, with that cell's name."""
+    decks, drawn = {}, []
+    for config in configs:
+        decks.update({bench["name"]: bench["deck"] for bench in config.get("bench", []) if "deck" in bench})
+        drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
+    found = {}
+    for spec in specs:
+        bench = spec["figure"].split(".")[0]
+        for cell in drawn:
+            if bench in decks and holds(decks[bench], cell, root):
+                found[spec["name"]] = cell
+    return found
+
+
+def table(rows, specs, run, drawn=None):
     limits = {spec["name"]: (spec.get("min"), spec.get("max")) for spec in specs}
     worst = measure.worst_cases(rows, limits)
     netlists = {row["row"]: row.get("netlist", "") for row in rows}
+    # signoff calls a bench schematic while any of its blocks is; name the
+    # drawn block that it simulates from its extraction
+    for name, cell in (drawn or {}).items():
+        if netlists.get(name) == "schematic":
+            netlists[name] = f"extracted {cell}, other blocks schematic"
     lines = [f"Figures from `{run}`, worst over the corners and samples that each row names.", "",
              "| Row | Limit | Worst | Where | Netlist | Status |",
              "|---|---|---|---|---|---|"]
@@ -78,10 +117,12 @@ def main():
     args = parser.parse_args()
     try:
         rows = measure.read_values(args.values)
-        specs = []
+        specs, configs = [], []
         for config in args.configs:
             with open(config, "rb") as handle:
-                specs.extend(tomllib.load(handle).get("spec", []))
+                configs.append(tomllib.load(handle))
+            specs.extend(configs[-1].get("spec", []))
+        drawn = drawn_rows(specs, configs, os.getcwd())
         with open(args.readme) as handle:
             text = handle.read()
     except (OSError, tomllib.TOMLDecodeError, measure.MeasureError) as error:
@@ -90,7 +131,7 @@ def main():
         sys.exit(f"results: {args.readme} lacks the marker lines")
     head, rest = text.split(BEGIN, 1)
     _, tail = rest.split(END, 1)
-    lines, entries = table(rows, specs, args.run)
+    lines, entries = table(rows, specs, args.run, drawn)
     with open(args.readme, "w") as handle:
         handle.write(head + BEGIN + "\n" + markdown(lines, entries) + "\n" + END + tail)
     if args.rst:
