@@ -157,17 +157,22 @@ The circuit has six analog blocks and one controller.
    * - Block
      - Contents
    * - kasgyr_biasgen
-     - beta multiplier at L = 0.5 on a 3.4 kohm res_high_po, start-up, power-down
+     - beta multiplier at L = 2 on a 3.4 kohm res_high_po, start-up,
+       power-down, output diode of twenty lvt tail units
    * - kasgyr_headbias
      - iref diode, 4-bit pfet DAC into hp, nfet sink from hn with a slice
-       driven by a one-stage OTA that holds the head's common mode at 0.6 V
+       driven by a one-stage OTA that holds the head's common mode at 0.6 V;
+       a 48 pF filter on the sink's gate balances hp and hn at signal
+       frequencies
    * - kasgyr_inpair
-     - cascoded pfet_01v8 pair, 3 mA tail, 356 ohm res_high_po loads
+     - pfet_01v8 pair at L = 0.2 with lvt cascodes, 3.1 mA tail of lvt
+       units, 250 ohm res_high_po loads
    * - kasgyr_gyrator
      - T3/T4 integrator into 6.9 pF, T5/T6 into x, 8.2 kohm damping resistor,
-       hold and reset switches, fast-settle tail
+       hold and reset switches, fast-settle tail and damping resistor
    * - kasgyr_stage2
-     - pfet pair with 0.9 kohm loads, 5-bit DAC and half-step cell from iref
+     - pfet pair at L = 0.2 with 0.96 kohm loads, 5-bit DAC and half-step
+       cell from iref
    * - kasgyr_comp
      - pfet-input StrongARM with an SR latch
    * - kasgyr_ctrl
@@ -177,14 +182,14 @@ The circuit has six analog blocks and one controller.
 ==============
 
 The core (kasgyr_core: input pair, gyrator and Cc) is drawn by
-layout/kasgyr_core.py with gdstk and measures 285 by 285 um. Its transistors
+layout/kasgyr_core.py with gdstk and measures 381 by 346 um. Its transistors
 stand in two rows on either side of a routing channel, the pfets above it
 and the nfets, poly resistors and Cg below. Each net has one met4 track in
 the channel, and met3 verticals join every group's met2 bands and gate
 straps to it. Cc stands above the pfets with its top plates brought down the
 left edge to x. A met3 plate of the same size on hn stands beside it and is
-brought down the right edge, so that hp and hn see the same plate
-capacitance to the substrate (232 fF and 254 fF in the extraction).
+brought down the right edge, so that hp and hn see nearly the same plate
+capacitance to the substrate (232 fF and 261 fF in the extraction).
 
 .. figure:: core_layout.png
 
@@ -202,23 +207,23 @@ diffusion are tied to the neighbouring region.
    * - Devices
      - Arrangement
    * - XM1, XM2
-     - one row of 120 fingers of 20/0.15 um, ABBA by finger pairs around
+     - one row of 120 fingers of 20/0.2 um, ABBA by finger pairs around
        their drains, in one well on the common source
    * - XMCA, XMCB
-     - 20, 40 and 20 fingers of 20/0.18 um in three wells on their sources
-       (A, B, A)
+     - 30, 60 and 30 fingers of 20/0.35 um, pfet_01v8_lvt, in three wells on
+       their sources (A, B, A)
    * - XMT
-     - 300 units of 4/1 um in five rows of 60
+     - 300 units of 16/2 um, pfet_01v8_lvt, in five rows of 60
    * - XMG3, XMG4 and XMG5, XMG6
      - two fingers each, ABBA with A's drains at the ends, pfet_01v8_lvt in
        wells on their sources
    * - XMM3, XMM4 and XMM5, XMM6
      - two fingers each, ABBA with the diode's drains at the ends
    * - XMMR
-     - 20 fingers of 20/4 um in two rows
+     - 20 fingers of 5/1 um in two rows
    * - XRLA, XRLB
      - res_high_po_5p73 side by side between dummy resistors
-   * - XRB, XRZ, XRR
+   * - XRB, XRZ, XRZF, XRR
      - res_high_po_0p35 side by side between dummy resistors
    * - XCC
      - 24 units of 25 by 25 um in four columns and six rows on one met3
@@ -230,8 +235,8 @@ The core has a configuration of its own (signoff/kasgyr_core.toml), which
 holds it to the kit's KLayout and Magic DRC decks, LVS against its
 schematics, a capacitance extraction, and the phase margin of its gyrator
 loop in bench fixtures (benches/core_gyrator.spice). The table below gives
-the figures of ``signoff run signoff/kasgyr_core.toml``, whose verdict was
-SIGNOFF PASS.
+the figures of ``signoff run signoff/kasgyr_core.toml`` in the CI run of
+section 8, whose verdict was SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -243,51 +248,15 @@ SIGNOFF PASS.
    * - LVS
      - match
    * - Extraction
-     - 5.37 pF of wiring capacitance, 1.36 pF of it between x and hp
+     - 8.41 pF of wiring capacitance, 1.36 pF of it between x and hp
    * - Gyrator loop phase margin (at least 45 degrees)
-     - 73.0 (tt), 64.1 (ss_cold), 71.3 (ss_hot), 86.4 (ff_hot) degrees
+     - 72.3 (tt), 69.3 (ss_cold), 72.8 (ss_hot), 103.4 (ff_hot) degrees
    * - Planted fault (tap contacts left out)
      - caught by LVS
 
-The main configuration simulates the extracted core in every bench that
-holds it, with its parallel fingers merged. The table below gives the
-small-signal rows from ``signoff sim signoff/kasgyr.toml BENCH --corner
-CORNER`` runs on that netlist. The whole sign-off run of the main
-configuration has not been made on it yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - tt
-     - ss_cold
-     - ss_hot
-     - ff_hot
-   * - gain (dB)
-     - 26.74
-     - 26.92
-     - 26.17
-     - 24.17
-   * - f_low (MHz)
-     - 0.444
-     - 0.370
-     - 0.352
-     - 0.556
-   * - f_high (MHz)
-     - 224
-     - 194
-     - 180
-     - 261
-   * - noise (nV/rtHz)
-     - 1.88
-     - 1.76
-     - 2.13
-     - 2.27
-   * - gyrator_pm (degrees)
-     - 71.6
-     - 73.9
-     - 71.2
-     - 77.2
+The main configuration simulates the extracted core, with its parallel
+fingers merged, in every bench that holds it. Its other blocks are
+simulated from their schematics.
 
 8. Verification status
 ======================

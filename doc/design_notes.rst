@@ -309,15 +309,17 @@ with the bias generator's output diode of the same unit. The pair runs at
 L = 0.2, where gm/gds is 18 to 45 at the same gm/ID, with lvt cascodes. The
 second stage's pair runs at L = 0.2. The beta multiplier's pfets run at
 L = 2 and its nfet mirror at L = 4, which holds its current within 4.5% over
-the supply range. The ac bench then gives 25.1 to 27.2 dB at all eight
-corners on the schematic. Two other candidates failed. A pair at L = 0.15
+the supply range. The ac bench then gave 25.1 to 27.2 dB at all eight
+corners on the schematic. Once the tail units had moved to L = 2 (note 38)
+it gave 24.97 to 27.20 dB on the extracted core at the four locked corners
+and both supply crossings. Two other candidates failed. A pair at L = 0.15
 with lvt cascodes gained 0.08 V of tail headroom at ss_cold but gave 22.3 dB
 at ff, 1.62 V. An lvt second-stage pair at L = 0.5 kept its tail saturated
 everywhere, but its gm/gds at ff_hot left 23.3 dB at ff, 1.62 V.
 
 The first stage's tail still has only 0.17 V at ss, -20 C and 1.62 V, where
-it carries 18% less than its ratio. That corner and ss at 1.98 V bound the
-gain (25.1 and 27.2 dB on the extracted core).
+it carries less than its ratio, so the gain at ss moves 1.6 dB between 1.62
+and 1.98 V.
 
 30. Cascode bias in triode
 ==========================
@@ -358,12 +360,20 @@ the tail switch do not open together. A shorter fast phase (15 cycles, and
 mirror is now W = 5, L = 1 (the replica diode with it), a sixteenth of the
 gate area at the same density, and fast settle adds RzF in series with Rz
 for damping at its fourfold integrator gain. The error at the first strobe
-is then 0.16 mV at tt and 0.20 mV at ff_hot.
+was then 0.16 mV at tt and 0.20 mV at ff_hot, and 8.7 and 5.7 mV at ss_cold
+and ss_hot.
 
-At ss_cold and ss_hot it stays at 8.7 and 5.7 mV. There the head current
-still falls after the filter bypass opens (7.97 mA at hold release and
-7.80 mA at the end of the record at ss_cold), and the servo follows the
-head's slow voltage change with a lag.
+The small mirror has its own cost. Its output resistance is lower, and in
+fast settle its diode sits 70 mV above g, so the fast-settle null lies 2 to
+3.5 mV from the normal one at the first stage's output (records of the
+integrator at tt and ss_hot). Fast settle now lasts 15 cycles and normal
+settling 65, which leaves 1.3 us to pull back that step. With the head bias
+of the common-mode balance and the L = 2 tails, the sign-off run gives
+0.01 mV at tt, 0.48 mV at ff_hot, 3.3 mV at ss_hot and 5.8 mV at ss_cold.
+A mirror of constant density, with three more units switched in by their
+drains in fast settle, removed the null shift but kicked Cg by 1.8 mV at the
+end of fast settle (tt), because the mirror switches open a few ns before
+the tail switch. It was not kept.
 
 33. DAC gate pull-up leaking after the trim
 ===========================================

@@ -131,10 +131,11 @@ Figures are from the extracted core unless they say otherwise.
        L = 0.15 lost its gain to its own output resistance at ff, and the
        beta multiplier's current rose 9% over the supply range.
      - high
-     - lvt tail units on pbias, pair at L = 0.2 with lvt cascodes, second
-       stage at L = 0.2, beta multiplier at L = 2 with an L = 4 mirror.
-       The gain is 25.16 dB at ff, 1.62 V and 27.29 dB at ss, 1.98 V.
-       The first stage's tail still has only 0.17 V at ss, -20 C, 1.62 V.
+     - lvt tail units of W = 16, L = 2 on pbias, pair at L = 0.2 with lvt
+       cascodes, second stage at L = 0.2, beta multiplier at L = 2 with an
+       L = 4 mirror. The gain is 24.97 dB at ff, 1.62 V and 27.20 dB at
+       ss, 1.98 V. The first stage's tail still has only 0.17 V at ss,
+       -20 C, 1.62 V.
      - rows gain_ff_low_supply and gain_ss_high_supply; design notes on
        the resizing
    * - DR13
@@ -145,7 +146,7 @@ Figures are from the extracted core unless they say otherwise.
      - Sink gate filter capacitor raised from 4 to 48 pF, with a stronger
        start-up boost and bypass so that the head current still settles in
        the Start phase. The balance costs about 0.3 nV/rtHz of noise.
-     - row cmrr over ten seeds (42.8 to 52.9 dB at tt)
+     - row cmrr over ten seeds (43.2 to 50.8 dB at tt)
    * - DR14
      - The cascode bias put XMNS in triode, with vcg at 0.11 V, and the
        pair's Vsd at 0.16 V at ff_hot.
@@ -168,16 +169,17 @@ Figures are from the extracted core unless they say otherwise.
      - high
      - Integrator mirror at a sixteenth of its gate area, damping resistor
        added in fast settle, 15 fast and 65 normal settle cycles. The error
-       is 0.76 mV at tt and 0.08 mV at ff_hot, but 4.2 mV at ss_hot and
-       9.7 mV at ss_cold, where the servo still follows the head's slow
-       voltage change after the filter bypass opens. Still open and listed.
+       is 0.01 mV at tt and 0.48 mV at ff_hot, but 3.3 mV at ss_hot and
+       5.8 mV at ss_cold. There fast settle leaves the first stage a few mV
+       off its normal-mode null, and the normal phase cannot remove it by
+       the first strobe. Still open and listed.
      - row servo_residue
    * - DR16
      - The DAC gate's short pull-up leaks into the 1 Mohm filter after the
        trim.
      - low
      - Pull-up of W = 0.42, L = 1. With the DAC near one end at ff_hot the
-       output moves 0.42 mV after rdy, against 6.6 mV with the short one.
+       output moves 0.38 mV after rdy, against 6.6 mV with the short one.
      - row trim_drift (bench trim_end)
    * - DR17
      - An ideal 0 V source stood inside kasgyr_headbias as the common-mode
