@@ -85,20 +85,23 @@ The figures of section 4 hold under the conditions below.
 ==================
 
 The table below gives each figure's worst value over the corners, and over
-five mismatch seeds where the row names them. Every figure comes from the
-schematic netlists, with estimated wire loads, in the sign-off run named in
-section 8, which was made before the core was drawn. None comes from the
-model yet. Section 7 gives the small-signal rows on the extracted core.
+five mismatch seeds where the row names them, from the sign-off run named
+in section 8. Every bench that holds the core simulates its extraction, and
+the other blocks from their schematics with estimated wire loads, as the
+Netlist column says. None comes from the model yet.
 
 .. include:: results.inc
 
 The gain at the four corners is shown below, from the ac bench of the same
-run. The low corner follows the gyrator's f0, and ff_hot has the least
-gain, because the short pfets' output resistance is lowest there.
+run. The low corner follows the gyrator's f0. The gain is lowest at ss_cold
+among the four corners, where the first stage's tail has the least
+headroom, and lowest of all at ff with the low supply (the row
+gain_ff_low_supply).
 
 .. figure:: gain.png
 
-   Gain against frequency, head at 8 mA, schematic (drawn by tools/plots.py)
+   Gain against frequency, head at 8 mA, extracted core (drawn by
+   tools/plots.py)
 
 5. Wake-up and trim
 ===================
@@ -138,13 +141,19 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
 .. figure:: wakeup.png
 
    Differential output and controller lines during a wake-up at tt,
-   schematic (drawn by tools/plots.py). The head's 20 MHz tone starts when
+   extracted core (drawn by tools/plots.py). The head's 20 MHz tone starts when
    rdy rises.
 
 The wake-up time runs from pd's fall to the latest of rdy's rise, the end of
 the last 20 MHz period whose output amplitude is more than 1 dB from its
 final value, and the end of the last period whose mean is more than 5 mV
 from its final value.
+
+The trimmed offset's spread over mismatch is taken from a longer run than
+the sign-off's five seeds a corner, at the two corners with the largest
+DAC step and the smallest span.
+
+.. include:: mismatch.rst
 
 6. Blocks
 =========
@@ -261,13 +270,14 @@ simulated from their schematics.
 8. Verification status
 ======================
 
-The figures of section 4 come from ``signoff run signoff/kasgyr.toml`` on the
-schematic netlists, before the core was drawn. The core's layout is signed
-off by its own configuration, and the main configuration now simulates its
-extraction, as section 7 gives. The controller's testbench and reset test
-ran in Icarus, and its layout came from OpenROAD's stock flow with a 5%
-derate. The Verilog-A model and its planted fault are not built yet, and
-stand in the pending list of the sign-off configuration.
+The figures of section 4 come from ``signoff run signoff/kasgyr.toml`` in
+the CI run of ``make test`` on a clean clone, 1193 s on 8 cores, whose
+verdict was SIGNOFF OPEN. The core's layout is signed off by its own
+configuration in the same run (SIGNOFF PASS). The controller's testbench and
+reset test ran in Icarus, and its layout came from OpenROAD's stock flow
+with a 5% derate. The Verilog-A model and its planted fault are not built
+yet, and the servo's error at the first strobe is above its share at the
+slow corners. Both stand in the pending list of the sign-off configuration.
 Noise is an estimate from .noise, which ngspice's clocked circuits do not
 change. The power-down current adds the controller's leakage as an estimate
 from the kit's ff_100C_1v95 Liberty, because the controller runs in Icarus.

@@ -161,7 +161,8 @@ Figures are from the extracted core unless they say otherwise.
      - medium
      - The servo residue was brought down where it came from the end of
        fast settle (DR11). The offset's distribution over 30 seeds at
-       ss_cold and ff_hot is kept in doc/mismatch.rst.
+       ss_cold and ff_hot is kept in the datasheet's section on wake-up
+       and trim.
      - row offset; ``make mismatch``
    * - DR11
      - Servo error at the first strobe, 4.8 mV at the output at tt and up

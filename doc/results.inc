@@ -13,105 +13,105 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - Status
    * - gain
      - ≥ 24.0 and ≤ 28.0 dB
-     - 24.21 dB
-     - ff_hot
-     - schematic
+     - 26.44 dB
+     - tt
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - f_low
      - ≤ 1.0 MHz
-     - 0.5948 MHz
+     - 0.5998 MHz
      - ff_hot
-     - schematic
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - f_high
      - ≥ 120.0 MHz
-     - 181 MHz
+     - 166.8 MHz
      - ss_hot
-     - schematic
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - noise
      - ≤ 3.0 nV/rtHz
-     - 2.244 nV/rtHz
-     - ff_hot
-     - schematic
+     - 2.382 nV/rtHz
+     - ss_hot
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - headroom_10ma
      - ≤ 0.5 dB
-     - 0.0505 dB
+     - 0.2576 dB
      - ss_cold
-     - schematic
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - dac_span
      - ≥ 240.0 mV
-     - 252.4 mV
+     - 269.9 mV
      - ff_hot
      - schematic
      - met
    * - function_typical
      - ≥ 24.0 and ≤ 28.0 dB
-     - 27.11 dB
+     - 26.69 dB
      - tt
-     - schematic
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - function
      - ≥ 24.0 and ≤ 28.0 dB
-     - 24.58 dB
-     - ff_hot
-     - schematic
+     - 26.69 dB
+     - tt
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - wakeup
      - ≤ 3.0 us
-     - 2.619 us
-     - ss_cold
-     - schematic
+     - 2.566 us
+     - tt
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - power
      - ≤ 11.0 mW
-     - 8.365 mW
+     - 8.802 mW
      - tt
-     - schematic
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - offset
      - ≤ 20.0 mV
-     - 16.42 mV
-     - ss_cold sample 4
-     - schematic
+     - 11.67 mV
+     - ff_hot sample 4
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - offset_raw
      - printed
-     - 33.39 mV
-     - ss_hot sample 5
-     - schematic
+     - 50.5 mV
+     - ss_cold sample 1
+     - extracted kasgyr_core, other blocks schematic
      - stretch
    * - gyrator_pm
      - ≥ 45.0 deg
-     - 72.23 deg
-     - ss_hot
-     - schematic
+     - 69.78 deg
+     - tt
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - cmloop_pm
      - ≥ 45.0 deg
-     - 89.56 deg
+     - 80.42 deg
      - ss_cold
      - schematic
      - met
    * - startup
      - ≤ 1.0 us
-     - 0.06077 us
-     - tt
-     - schematic
+     - 0.2577 us
+     - ss_hot
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - cmrr
      - ≥ 40.0 dB
-     - 23.8 dB
-     - tt sample 2
-     - schematic
-     - stretch, missed
+     - 43.2 dB
+     - tt sample 8
+     - extracted kasgyr_core, other blocks schematic
+     - stretch, met
    * - pd_current
      - ≤ 5.0 uA
-     - 1.713 uA
+     - 3.578 uA
      - ff_hot temp=85
-     - schematic
+     - extracted kasgyr_core, other blocks schematic
      - stretch, met
    * - model_f_low
      - ≤ 15.0 %
@@ -133,13 +133,13 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - flow_setup
      - ≥ 0.0 ns
-     - 7.452 ns
+     - 6.938 ns
      - tt
      - configured
      - met
    * - flow_hold
      - ≥ 0.0 ns
-     - 0.149 ns
+     - 0.143 ns
      - tt
      - configured
      - met
@@ -149,9 +149,27 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - tt
      - configured
      - met
+   * - gain_ff_low_supply
+     - ≥ 24.0 and ≤ 28.0 dB
+     - 24.97 dB
+     - ff_hot vdd=1.62
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - gain_ss_high_supply
+     - ≥ 24.0 and ≤ 28.0 dB
+     - 27.2 dB
+     - ss_cold vdd=1.98
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - trim_drift
+     - ≤ 2.0 mV
+     - 0.383 mV
+     - ff_hot
+     - extracted kasgyr_core, other blocks schematic
+     - met
    * - servo_residue
      - ≤ 1.0 mV
-     - 6.707 mV
+     - 5.81 mV
      - ss_cold
-     - schematic
+     - extracted kasgyr_core, other blocks schematic
      - missed

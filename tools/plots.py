@@ -32,7 +32,7 @@ def gain_plot(spec, out):
     axis.set_ylim(0, 32)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("gain (dB)")
-    axis.set_title("Gain, head at 8 mA, schematic")
+    axis.set_title("Gain, head at 8 mA, extracted core")
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(loc="lower center")
     figure.tight_layout()
@@ -47,7 +47,7 @@ def wakeup_plot(spec, out):
     top.plot(time, [v * 1e3 for v in columns["out"]], linewidth=0.6)
     top.set_ylabel("outp - outn (mV)")
     top.set_ylim(-300, 300)
-    top.set_title("Wake-up at tt, schematic, pd falls at 0.2 us")
+    top.set_title("Wake-up at tt, extracted core, pd falls at 0.2 us")
     for name, offset in (("pd", 0.0), ("hold", 2.2), ("strobe", 4.4), ("rdy", 6.6)):
         bottom.plot(time, [v + offset for v in columns[name]], linewidth=0.8, label=name)
     bottom.set_yticks([])

@@ -38,50 +38,55 @@ offset with a current DAC and a StrongARM comparator.
 ## Results
 
 The figures below come from the sign-off run that `make test` made on a
-clean clone with an empty HOME, on schematic netlists before the core was drawn,
-at the specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C),
-ss_hot (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with five mismatch seeds
-for the offset rows and ten for CMRR. That CI run took 755 s on 8 cores.
-Its verdict was SIGNOFF OPEN, so the design is not signed off. Rows not yet
-met stand in [signoff/pending](signoff/pending) with their reasons. servo_residue is a row of the project's own configuration, for a
-case of the design review.
+clean clone with an empty HOME, at the specification's corners tt (1.8 V,
+27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
+85 C), with five mismatch seeds for the offset rows and ten for CMRR. The
+drawn core (input pair, gyrator and Cc) is simulated from its extraction in
+every bench that holds it, and the other blocks from their schematics, as
+the Netlist column says. That CI run took 1193 s on 8 cores. The main
+configuration's verdict was SIGNOFF OPEN, so the design is not signed off.
+Rows not yet met stand in [signoff/pending](signoff/pending) with their
+reasons. gain_ff_low_supply, gain_ss_high_supply, trim_drift and
+servo_residue are rows of the project's own configuration, for cases of the
+design review.
 
-The core (input pair, gyrator and Cc) is now drawn, and the main
-configuration simulates its extraction. Its own configuration,
-signoff/kasgyr_core.toml, passed with no DRC error, an LVS match and its
-gyrator loop's phase margin at every corner. The small-signal rows on the
-extracted core, from single-corner runs, are in the datasheet's section 7.
-The whole sign-off run has not been repeated on the extracted core.
+The core's own configuration, signoff/kasgyr_core.toml, gave SIGNOFF PASS in
+the same run: no DRC error in KLayout's or Magic's deck, an LVS match, and
+its gyrator loop's phase margin in bench fixtures at least 69.3 degrees
+over the four corners.
 
 <!-- results begin: written by tools/results.py -->
 Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and samples that each row names.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gain | ≥ 24.0 and ≤ 28.0 dB | 24.21 dB | ff_hot | schematic | met |
-| f_low | ≤ 1.0 MHz | 0.5948 MHz | ff_hot | schematic | met |
-| f_high | ≥ 120.0 MHz | 181 MHz | ss_hot | schematic | met |
-| noise | ≤ 3.0 nV/rtHz | 2.244 nV/rtHz | ff_hot | schematic | met |
-| headroom_10ma | ≤ 0.5 dB | 0.0505 dB | ss_cold | schematic | met |
-| dac_span | ≥ 240.0 mV | 252.4 mV | ff_hot | schematic | met |
-| function_typical | ≥ 24.0 and ≤ 28.0 dB | 27.11 dB | tt | schematic | met |
-| function | ≥ 24.0 and ≤ 28.0 dB | 24.58 dB | ff_hot | schematic | met |
-| wakeup | ≤ 3.0 us | 2.619 us | ss_cold | schematic | met |
-| power | ≤ 11.0 mW | 8.365 mW | tt | schematic | met |
-| offset | ≤ 20.0 mV | 16.42 mV | ss_cold sample 4 | schematic | met |
-| offset_raw | printed | 33.39 mV | ss_hot sample 5 | schematic | stretch |
-| gyrator_pm | ≥ 45.0 deg | 72.23 deg | ss_hot | schematic | met |
-| cmloop_pm | ≥ 45.0 deg | 89.56 deg | ss_cold | schematic | met |
-| startup | ≤ 1.0 us | 0.06077 us | tt | schematic | met |
-| cmrr | ≥ 40.0 dB | 23.8 dB | tt sample 2 | schematic | stretch, missed |
-| pd_current | ≤ 5.0 uA | 1.713 uA | ff_hot temp=85 | schematic | stretch, met |
+| gain | ≥ 24.0 and ≤ 28.0 dB | 26.44 dB | tt | extracted kasgyr_core, other blocks schematic | met |
+| f_low | ≤ 1.0 MHz | 0.5998 MHz | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| f_high | ≥ 120.0 MHz | 166.8 MHz | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| noise | ≤ 3.0 nV/rtHz | 2.382 nV/rtHz | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| headroom_10ma | ≤ 0.5 dB | 0.2576 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| dac_span | ≥ 240.0 mV | 269.9 mV | ff_hot | schematic | met |
+| function_typical | ≥ 24.0 and ≤ 28.0 dB | 26.69 dB | tt | extracted kasgyr_core, other blocks schematic | met |
+| function | ≥ 24.0 and ≤ 28.0 dB | 26.69 dB | tt | extracted kasgyr_core, other blocks schematic | met |
+| wakeup | ≤ 3.0 us | 2.566 us | tt | extracted kasgyr_core, other blocks schematic | met |
+| power | ≤ 11.0 mW | 8.802 mW | tt | extracted kasgyr_core, other blocks schematic | met |
+| offset | ≤ 20.0 mV | 11.67 mV | ff_hot sample 4 | extracted kasgyr_core, other blocks schematic | met |
+| offset_raw | printed | 50.5 mV | ss_cold sample 1 | extracted kasgyr_core, other blocks schematic | stretch |
+| gyrator_pm | ≥ 45.0 deg | 69.78 deg | tt | extracted kasgyr_core, other blocks schematic | met |
+| cmloop_pm | ≥ 45.0 deg | 80.42 deg | ss_cold | schematic | met |
+| startup | ≤ 1.0 us | 0.2577 us | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| cmrr | ≥ 40.0 dB | 43.2 dB | tt sample 8 | extracted kasgyr_core, other blocks schematic | stretch, met |
+| pd_current | ≤ 5.0 uA | 3.578 uA | ff_hot temp=85 | extracted kasgyr_core, other blocks schematic | stretch, met |
 | model_f_low | ≤ 15.0 % | not measured |  |  | open |
 | logic_bench | ≤ 0 | 0 | tt | configured | met |
 | logic_reset | ≤ 0 | 0 | tt | configured | met |
-| flow_setup | ≥ 0.0 ns | 7.452 ns | tt | configured | met |
-| flow_hold | ≥ 0.0 ns | 0.149 ns | tt | configured | met |
+| flow_setup | ≥ 0.0 ns | 6.938 ns | tt | configured | met |
+| flow_hold | ≥ 0.0 ns | 0.143 ns | tt | configured | met |
 | flow_route | ≤ 0 | 0 | tt | configured | met |
-| servo_residue | ≤ 1.0 mV | 6.707 mV | ss_cold | schematic | missed |
+| gain_ff_low_supply | ≥ 24.0 and ≤ 28.0 dB | 24.97 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
+| gain_ss_high_supply | ≥ 24.0 and ≤ 28.0 dB | 27.2 dB | ss_cold vdd=1.98 | extracted kasgyr_core, other blocks schematic | met |
+| trim_drift | ≤ 2.0 mV | 0.383 mV | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| servo_residue | ≤ 1.0 mV | 5.81 mV | ss_cold | extracted kasgyr_core, other blocks schematic | missed |
 <!-- results end -->
 
 ## Tools
@@ -101,6 +106,7 @@ core with Magic, netgen and KLayout.
 | `make gds` | draws the core to build/gds/kasgyr_core.gds |
 | `make extract` | extracts the core and merges its parallel fingers for the whole-circuit benches |
 | `make png` | writes the core's picture, doc/core_layout.png |
+| `make mismatch` | runs the trim bench over 30 mismatch seeds at ss_cold and ff_hot, outside CI, and writes doc/mismatch.rst |
 
 ## Layout of the repository
 
