@@ -486,3 +486,90 @@ pbias with about 100 pF, so the bias generator's output diode is twenty
 units (0.2 mA) to keep pbias's slew within the Start phase. The L = 2 units
 also keep their mirror ratio better at low Vsd, which raised the gain at
 ss_cold by 0.4 dB, and the loads were shortened to recentre the gain.
+
+39. Crossed corners
+===================
+
+Every block's shortest bench, and the whole-circuit wake-up and trim benches
+for the comparator and controller, were run once outside CI at the four
+crossings that the specification's ranges allow, on the extracted core
+(``signoff sim`` with a scratch configuration that adds the four corners).
+The table below gives the figures. ff_lowv is ff at 1.62 V and 85 C with
+low passives, ss_highv ss at 1.98 V and -20 C with high passives, ff_rhigh
+ff at 1.98 V and 85 C with high passives, and ss_rlow ss at 1.62 V and
+-20 C with low passives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench, figure
+     - ff_lowv
+     - ss_highv
+     - ff_rhigh
+     - ss_rlow
+   * - ac, gain (dB)
+     - 24.97
+     - 27.20
+     - 25.74
+     - 25.87
+   * - ac, f_low (MHz)
+     - 0.599
+     - 0.426
+     - 0.366
+     - 0.741
+   * - ac, f_high (MHz)
+     - 216
+     - 186
+     - 174
+     - 236
+   * - noise (nV/rtHz)
+     - 2.16
+     - 2.15
+     - 2.40
+     - 2.08
+   * - gyrator, phase margin (degrees)
+     - 74.3
+     - 68.1
+     - 72.8
+     - 73.5
+   * - cmloop, phase margin (degrees)
+     - 95.4
+     - 78.1
+     - 83.0
+     - 81.2
+   * - dac, span (mV)
+     - 263
+     - 337
+     - 338
+     - 258
+   * - startup (us)
+     - 0.246
+     - 0.133
+     - 0.159
+     - 0.214
+   * - wakeup (us)
+     - 2.565
+     - 2.567
+     - 2.565
+     - 2.564
+   * - trim, offset without mismatch (mV)
+     - 1.63
+     - 0.55
+     - 1.23
+     - 0.74
+   * - cmrr without mismatch (dB)
+     - 39.4
+     - 41.5
+     - 43.1
+     - 50.9
+
+The first cut failed here on the gain, 22.65 dB at ff_lowv and 29.02 dB at
+ss_highv, which note 29 mends and the rows gain_ff_low_supply and
+gain_ss_high_supply now hold. The head bias's common-mode OTA left
+saturation at ff_lowv, which note 37 mends. Every block works at all four
+crossings, and every binding row's figure is within its limit there. The
+CMRR stretch figure falls to 39.4 dB at ff_lowv, where the head's common
+mode sits at 0.545 V and the sink presents more conductance at hn than the
+source at hp. The outputs' common mode falls to 0.40 V at ss_rlow (dac
+bench), below the 0.45 V that the plan gives for the comparator, and the
+trim still works there.

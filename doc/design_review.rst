@@ -160,9 +160,12 @@ Figures are from the extracted core unless they say otherwise.
        show.
      - medium
      - The servo residue was brought down where it came from the end of
-       fast settle (DR11). The offset's distribution over 30 seeds at
-       ss_cold and ff_hot is kept in the datasheet's section on wake-up
-       and trim.
+       fast settle (DR11). Over 30 seeds the trimmed offset is at most
+       17.5 mV at ss_cold (mean 8.8, sigma 4.5 mV) and 11.7 mV at ff_hot,
+       with no sample over 20 mV. The mean plus three sigma at ss_cold is
+       22 mV, so the tail there is not closed with margin while the servo
+       residue stays above its share. The distribution is kept in the
+       datasheet's section on wake-up and trim.
      - row offset; ``make mismatch``
    * - DR11
      - Servo error at the first strobe, 4.8 mV at the output at tt and up
