@@ -378,10 +378,24 @@ the tail switch. It was not kept.
 33. DAC gate pull-up leaking after the trim
 ===========================================
 
-The trim_end bench pushes the search near one end of the DAC with a bench
-resistor into outp. At ff_hot the output's DC moved 6.6 mV between rdy and
-the end of the record with the W = 1, L = 0.15 pull-up on dgate, and
-0.63 mV with a W = 0.42, L = 1 pull-up. The long one is in the design.
+The trim_end bench pushes the search near one end of the DAC with bench
+resistors that stand for a large second-stage offset. At ff_hot the
+output's DC moved 6.6 mV between rdy and the end of the record with the
+W = 1, L = 0.15 pull-up on dgate, and 0.63 mV with a W = 0.42, L = 1
+pull-up (one resistor into outp, before the tails moved to L = 2). The long
+one is in the design, and the sign-off run gives 0.38 mV.
+
+The same bench left 12 mV of trimmed offset, where half a step at ff_hot is
+8 mV. Its last decision was wrong: with the output at -4.8 mV the comparator
+read it as positive. Near an end of the DAC most of the steering switches
+hang on one output, so outp and outn carry unequal capacitance, and the
+comparator's kickback moves them by different amounts while it decides. A
+first version of the bench, with one resistor into outp only, made the two
+outputs' impedances unequal as well and left 18 mV. The bench now has equal
+resistors from vdd into outp and from outn to ground. The kickback error is
+not mended. It does not show at the trim bench's codes, which stay within a
+few steps of midscale, and the trimmed offset at the DAC's end stays within
+its 20 mV limit.
 
 34. DAC bench fed from a standard-pfet diode
 ============================================
