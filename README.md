@@ -118,6 +118,6 @@ core with Magic, netgen and KLayout.
 | benches/ | ngspice benches and their measurement scripts |
 | flow/ | the controller's OpenROAD flow |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | datasheet, design review and design notes |
+| doc/ | datasheet, design review, design notes, and the results and offset tables that tools write for the datasheet |
 | tests/ | Python tests and the controller's testbenches |
 | tools/ | gm/ID tables, measurement code, leakage estimate, finger merge, layout picture |
