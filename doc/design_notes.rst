@@ -587,3 +587,13 @@ mode sits at 0.545 V and the sink presents more conductance at hn than the
 source at hp. The outputs' common mode falls to 0.40 V at ss_rlow (dac
 bench), below the 0.45 V that the plan gives for the comparator, and the
 trim still works there.
+
+40. Inner-net probes on the extracted core
+==========================================
+
+With the core simulated from its extraction, the ac bench stopped with an
+invalid vector on its first line that printed the pair's Vsd, because the
+extraction is one flat subcircuit whose inner nets carry names such as
+xpair_src in place of xpair.src. The bench now probes the extracted names.
+It therefore runs only on the extracted core, and ``signoff sim`` with
+``--schematic`` fails on those lines.

@@ -23,8 +23,8 @@ XMN2  pcore ncore vss   vss  sky130_fd_pr__nfet_01v8 W=8    L=4    ad=2.32  as=2
 
 * Output diode
 * Twenty lvt units of 10 uA, the tail unit of every block on pbias. The
-* 0.2 mA slews the 100 pF of tail gates on pbias within 0.4 us of the pd
-* fall.
+* 0.2 mA slews the tail gates on pbias, about 100 pF, within the Start
+* phase of the wake-up.
 XMN3  pbias ncore vss   vss  sky130_fd_pr__nfet_01v8 W=8    L=4    m=10 mult=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP3  pbias pbias vdd   vdd  sky130_fd_pr__pfet_01v8_lvt W=16 L=2 m=20 mult=20 ad=4.64 as=4.64 pd=32.58 ps=32.58
 

@@ -2,10 +2,9 @@
 * kasgyr_gyrator.spice    gm-C gyrator that copies hn's DC onto x
 * ---------------------------------------------------------------------------
 * T3/T4 and T5/T6 run in weak inversion without degeneration. Their tails
-* come from pbias, so g3 and g5 follow 1/R like the pair's gm, and an offset
-* that does not scale with the tail keeps the servo's null in place when fast
-* settle raises the T3/T4 tail four times. The transconductor's output xg
-* is a port of its own so that a loop probe can sit between it and x.
+* come from pbias, so g3 and g5 follow 1/R like the pair's gm. Fast settle
+* raises the T3/T4 tail four times. The transconductor's output xg is a port
+* of its own so that a loop probe can sit between it and x.
 .subckt kasgyr_gyrator vdd vss o1a o1b xg x hn pbias hold fast
 
 * Control inverters
@@ -20,14 +19,15 @@ XMT3  s3    pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=5.2 L=2.5 ad=1.51 as=1
 * fast settle, four times the tail
 XMT3F s3f   pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=15.6 L=2.5 ad=4.52 as=4.52 pd=31.8 ps=31.8
 XMSF  s3    fastb s3f  vdd  sky130_fd_pr__pfet_01v8 W=4   L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* Weak inversion at 1.25 uA a side. L = 2 keeps the drain mismatch between
-* d3 and g from moving the null when fast settle raises the tail.
+* Weak inversion at 1.25 uA a side, L = 2 for a low offset
 XMG3  d3    o1a   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 XMG4  g     o1b   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
 * Mirror in weak inversion at both tails, so the diode moves by only
 * 70 mV when fast settle raises the current. Its gate area is kept small,
 * because the charge that d3 gives up at the end of fast settle lands on Cg:
 * at W = 20 L = 4 it stepped g by 7 mV and left 4 mV at o1 for the search.
+* The price is a lower output resistance: in fast settle the null lies 2 to
+* 3.5 mV from the normal one at o1, which the normal phase pulls back.
 XMM3  d3    d3    vss  vss  sky130_fd_pr__nfet_01v8 W=5   L=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMM4  g     d3    vss  vss  sky130_fd_pr__nfet_01v8 W=5   L=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 

@@ -22,7 +22,7 @@ XM1   outp  ina   tail tail sky130_fd_pr__pfet_01v8     W=10   L=0.2  m=16 mult=
 XM2   outn  inb   tail tail sky130_fd_pr__pfet_01v8     W=10   L=0.2  m=16 mult=16 ad=2.9  as=2.9  pd=20.58 ps=20.58
 
 * Loads
-* R2 = 0.96 kohm, A2 = 4.2
+* R2 = 0.96 kohm, A2 = 4.1 at tt (dac bench)
 XR2A  outp  vss   vss  sky130_fd_pr__res_high_po_2p85 L=7.1
 XR2B  outn  vss   vss  sky130_fd_pr__res_high_po_2p85 L=7.1
 
