@@ -15,13 +15,18 @@ LYP         := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 all: build extract
 	signoff sim signoff/kasgyr.toml wakeup --corner tt
 
-build: build/ctrl.vvp
+build: build/ctrl.vvp build/kasgyr.osdi
 
 # The kit's cell models compile in Icarus only as functional, zero-delay views
 build/ctrl.vvp: rtl/kasgyr_ctrl.sv
 	mkdir -p build
 	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#0 -s kasgyr_ctrl -o $@ $< \
 	    -l $(KIT_VERILOG)/primitives.v -l $(KIT_VERILOG)/sky130_fd_sc_hd.v
+
+# Read path model for ngspice's OSDI
+build/kasgyr.osdi: model/kasgyr.va
+	mkdir -p build
+	openvaf $< -o $@
 
 # Core layout, drawn afresh on every call since it takes a second
 gds:

@@ -1,0 +1,130 @@
+# ---------------------------------------------------------------------------
+# modelfit.py    read path model parameters from block responses
+# ---------------------------------------------------------------------------
+import math
+
+from measure import MeasureError, corners_3db
+
+
+# ---------------------------------------------------------------------------
+# ngspice wrdata files of complex vectors
+# ---------------------------------------------------------------------------
+def read_complex(text, names):
+    """Columns of a wrdata file of complex vectors (frequency, re, im each).
+
+    Returns {"frequency": [...], name: [complex, ...]}.
+    """
+    width = 3 * len(names)
+    rows = []
+    for number, line in enumerate(text.splitlines(), 1):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != width:
+            raise MeasureError(f"line {number}: {len(fields)} fields, expected {width}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            raise MeasureError(f"line {number}: not a number") from None
+    if not rows:
+        raise MeasureError("no rows")
+    columns = {"frequency": [row[0] for row in rows]}
+    for index, name in enumerate(names):
+        columns[name] = [complex(row[3 * index + 1], row[3 * index + 2]) for row in rows]
+    frequencies = columns["frequency"]
+    if any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise MeasureError("frequency must rise")
+    return columns
+
+
+def ratio(numerator, denominator):
+    """Point-by-point quotient of two complex responses."""
+    if len(numerator) != len(denominator):
+        raise MeasureError("responses of unequal length")
+    if any(value == 0 for value in denominator):
+        raise MeasureError("division by a zero response")
+    return [a / b for a, b in zip(numerator, denominator)]
+
+
+def _band(frequencies, values, low_hz, high_hz):
+    points = [(f, v) for f, v in zip(frequencies, values) if low_hz <= f <= high_hz]
+    if len(points) < 2:
+        raise MeasureError(f"fewer than two points from {low_hz:g} to {high_hz:g} Hz")
+    return points
+
+
+def at(frequencies, values, target_hz):
+    """Complex value at target_hz, interpolated in log frequency."""
+    if not frequencies[0] <= target_hz <= frequencies[-1]:
+        raise MeasureError(f"{target_hz:g} Hz outside the sweep")
+    for i in range(len(frequencies) - 1):
+        low, high = frequencies[i], frequencies[i + 1]
+        if low <= target_hz <= high:
+            share = math.log(target_hz / low) / math.log(high / low)
+            return values[i] + share * (values[i + 1] - values[i])
+    return values[-1]
+
+
+# ---------------------------------------------------------------------------
+# Fits
+# ---------------------------------------------------------------------------
+def conductance_capacitance(frequencies, admittance, low_hz, high_hz):
+    """Least-squares G and C of an admittance G + jwC over a band."""
+    points = _band(frequencies, admittance, low_hz, high_hz)
+    conductance = sum(y.real for _, y in points) / len(points)
+    omegas = [2 * math.pi * f for f, _ in points]
+    capacitance = (sum(y.imag * w for (_, y), w in zip(points, omegas))
+                   / sum(w * w for w in omegas))
+    return conductance, capacitance
+
+
+def gain_and_pole(frequencies, response, reference_hz):
+    """Flat gain at reference_hz and the -3 dB frequency above it.
+
+    Returns (gain, pole_hz). The gain is the magnitude, and the pole is
+    None if the response never falls 3 dB within the sweep.
+    """
+    magnitudes = [abs(value) for value in response]
+    if any(value <= 0 for value in magnitudes):
+        raise MeasureError("zero response")
+    decibels = [20 * math.log10(value) for value in magnitudes]
+    gain_db, _, high = corners_3db(frequencies, decibels, reference_hz)
+    return 10 ** (gain_db / 20), high
+
+
+def integrator(frequencies, impedance, dc_hz, low_hz, high_hz):
+    """Fit kint, r0 and tz of a gm-C integrator from its transfer v(g)/v(in).
+
+    The integrator is a transconductance into a node with a resistance r0 to
+    ground and a unit capacitor behind a series resistance tz, all scaled so
+    that the transfer reads kint / (1/r0 + 1/(tz + 1/(jw))). Its DC gain
+    kint r0 is the real part of the inverse transfer at dc_hz, where the
+    capacitor's branch adds only w^2 tz. Removing that conductance leaves
+    kint (tz + 1/(jw)), which is fitted by least squares over the band.
+    Returns (kint in 1/s, r0 in s, tz in s).
+    """
+    conductance = (1 / at(frequencies, impedance, dc_hz)).real
+    if conductance <= 0:
+        raise MeasureError(f"integrator DC gain 1/{conductance:g} is not positive")
+    dc_gain = 1 / conductance
+    points = _band(frequencies, impedance, low_hz, high_hz)
+    rest = []
+    for f, z in points:
+        residue = 1 / z - 1 / dc_gain
+        if residue == 0:
+            raise MeasureError("integrator response equals its DC gain")
+        rest.append((2 * math.pi * f, 1 / residue))
+    kint = -sum(w.imag / omega for omega, w in rest) / sum(1 / omega ** 2 for omega, _ in rest)
+    if kint <= 0:
+        raise MeasureError(f"integrator gain {kint:g} is not positive")
+    tz = sum(w.real for _, w in rest) / len(rest) / kint
+    if tz <= 0:
+        raise MeasureError(f"integrator zero {tz:g} s is not positive")
+    return kint, dc_gain / kint, tz
+
+
+def error_pct(value, reference):
+    """Unsigned error of value against reference, in percent."""
+    if reference == 0:
+        raise MeasureError("zero reference")
+    return 100 * abs(value - reference) / abs(reference)
