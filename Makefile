@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 LYP         := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all build gds extract png tables test pytest signoff results plots clean mismatch
+.PHONY: all build gds extract png tables test pytest signoff results plots eye clean mismatch
 
 # Main job: the whole circuit at the typical corner
 all: build extract
@@ -70,6 +70,13 @@ results:
 # Datasheet curves from the last sign-off run (needs matplotlib)
 plots:
 	python3 tools/plots.py build/signoff/kasgyr/spec doc
+
+# Eye and baseline wander of the model over PRBS-15 NRZ, fitted at every
+# corner (needs matplotlib)
+EYE_RUN := signoff sim signoff/kasgyr.toml model --corner tt,ss_cold,ss_hot,ff_hot
+eye: build extract
+	$(EYE_RUN) -j 4 --out build/signoff/eye
+	python3 tools/eye.py build/signoff/eye/spec doc --command "make eye" --run "$(EYE_RUN)"
 
 # Trimmed-offset distribution over 30 mismatch seeds at the two extreme
 # corners, outside CI (about 60 whole-circuit runs)

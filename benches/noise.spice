@@ -25,5 +25,11 @@ if en_nv > 0
 end
 set filetype=ascii
 write noise.raw
+
+* Spectrum for the datasheet
+unset sqrnoise
+noise v(outp,outn) v.xh.vsig dec 10 100k 1g
+setplot previous
+wrdata spectrum.txt inoise_spectrum
 .endc
 .end

@@ -42,3 +42,15 @@ def test_table_relabels_only_schematic_rows():
     _, entries = results.table(rows, specs, "run", {"gain": "kasgyr_core", "bench": "kasgyr_core"})
     assert entries[0][4] == "extracted kasgyr_core, other blocks schematic"
     assert entries[1][4] == "configured"
+
+
+def test_model_rows_name_the_model(tmp_path):
+    config = {"bench": [{"name": "model", "command": "python3 benches/model.py",
+                         "cell": ["kasgyr_biasgen", "kasgyr_core"]}],
+              "cell": [{"name": "kasgyr_core", "layout": "build/gds/kasgyr_core.gds"}]}
+    specs = [{"name": "model_f_low", "figure": "model.f_low_error_pct", "max": 15.0, "unit": "%"}]
+    drawn = results.drawn_rows(specs, [config], str(tmp_path))
+    assert drawn == {"model_f_low": "kasgyr_core"}
+    rows = [{"row": "model_f_low", "where": "tt", "value": "1.1", "unit": "%", "netlist": "schematic"}]
+    _, entries = results.table(rows, specs, "run", drawn)
+    assert entries[0][4] == "model fitted to extracted kasgyr_core, other blocks schematic"

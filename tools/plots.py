@@ -18,23 +18,29 @@ import matplotlib.pyplot as plt  # noqa: E402
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
+SHOWN = ["tt", "ss_cold", "ff_hot"]
 RECORD = ["out", "head", "pd", "rdy", "vdd", "supply", "ihead", "iref", "hold", "strobe", "first"]
 
 
 def gain_plot(spec, out):
-    figure, axis = plt.subplots(figsize=(6, 3.6), dpi=100)
-    for corner in CORNERS:
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 5.4), dpi=100, sharex=True)
+    for corner in SHOWN:
         with open(os.path.join(spec, "ac", corner, "response.txt")) as handle:
             columns = measure.read_columns(handle.read(), ["code12", "code15"])
-        axis.semilogx(columns["time"], columns["code12"], label=corner)
-    axis.set_xlim(1e4, 3e9)
-    axis.set_ylim(0, 32)
-    axis.set_xlabel("frequency (Hz)")
-    axis.set_ylabel("gain (dB)")
-    axis.set_title("Gain, head at 8 mA, extracted core")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="lower center")
+        top.semilogx(columns["time"], columns["code12"], label=corner)
+        with open(os.path.join(spec, "noise", corner, "spectrum.txt")) as handle:
+            columns = measure.read_columns(handle.read(), ["noise"])
+        bottom.loglog(columns["time"], [value * 1e9 for value in columns["noise"]], label=corner)
+    top.set_xlim(1e5, 1e9)
+    top.set_ylim(0, 32)
+    top.set_ylabel("gain (dB)")
+    top.set_title("Gain and input noise, head at 8 mA, extracted core")
+    bottom.set_ylim(1, 30)
+    bottom.set_xlabel("frequency (Hz)")
+    bottom.set_ylabel("input noise (nV/rtHz)")
+    for axis in (top, bottom):
+        axis.grid(True, which="both", alpha=0.3)
+        axis.legend(loc="lower center" if axis is top else "upper right")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "gain.png"))
 

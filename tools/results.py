@@ -18,6 +18,7 @@ import measure  # noqa: E402
 
 BEGIN = "<!-- results begin: written by tools/results.py -->"
 END = "<!-- results end -->"
+MODEL_BENCH = "model"
 
 
 def holds(deck, cell, root, seen=None):
@@ -41,15 +42,22 @@ def holds(deck, cell, root, seen=None):
 
 def drawn_rows(specs, configs, root):
     """Rows whose bench simulates a drawn cell, with that cell's name."""
-    decks, drawn = {}, []
+    decks, cells, drawn = {}, {}, []
     for config in configs:
-        decks.update({bench["name"]: bench["deck"] for bench in config.get("bench", []) if "deck" in bench})
+        for bench in config.get("bench", []):
+            if "deck" in bench:
+                decks[bench["name"]] = bench["deck"]
+            elif "cell" in bench:
+                listed = bench["cell"]
+                cells[bench["name"]] = [listed] if isinstance(listed, str) else list(listed)
         drawn += [cell["name"] for cell in config.get("cell", []) if cell.get("layout")]
     found = {}
     for spec in specs:
         bench = spec["figure"].split(".")[0]
         for cell in drawn:
             if bench in decks and holds(decks[bench], cell, root):
+                found[spec["name"]] = cell
+            if cell in cells.get(bench, []):
                 found[spec["name"]] = cell
     return found
 
@@ -63,6 +71,11 @@ def table(rows, specs, run, drawn=None):
     for name, cell in (drawn or {}).items():
         if netlists.get(name) == "schematic":
             netlists[name] = f"extracted {cell}, other blocks schematic"
+    # The model bench's figures come from the Verilog-A model, whose
+    # parameters are fitted to those netlists
+    for spec in specs:
+        if spec["figure"].startswith(MODEL_BENCH + ".") and spec["name"] in netlists:
+            netlists[spec["name"]] = "model fitted to " + netlists[spec["name"]]
     lines = [f"Figures from `{run}`, worst over the corners and samples that each row names.", "",
              "| Row | Limit | Worst | Where | Netlist | Status |",
              "|---|---|---|---|---|---|"]
