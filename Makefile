@@ -9,7 +9,7 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 LYP         := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all build gds extract png tables test pytest signoff results plots clean mismatch
+.PHONY: all build gds extract png tables test pytest signoff results plots user-figures clean mismatch
 
 # Main job: the whole circuit at the typical corner
 all: build extract
@@ -65,6 +65,18 @@ results:
 # Datasheet curves from the last sign-off run (needs matplotlib)
 plots:
 	python3 tools/plots.py build/signoff/kasgyr/spec doc
+
+# Supply rejection and head current tables for the datasheet. signoff run
+# leaves out benches that no row names, so these run on their own.
+JOBS         ?= $(shell nproc)
+FIGURES_RUN  := signoff sim signoff/kasgyr.toml psrr head_codes --corner tt,ss_cold,ss_hot,ff_hot
+SEEDS_RUN    := signoff sim signoff/kasgyr.toml psrr --corner tt --samples 10
+user-figures: build extract
+	$(FIGURES_RUN) -j $(JOBS) --out build/signoff/user_figures
+	$(SEEDS_RUN) -j $(JOBS) --out build/signoff/user_figures_seeds
+	python3 tools/user_figures.py build/signoff/user_figures/spec \
+	    build/signoff/user_figures_seeds/spec doc/user_figures.inc \
+	    --command "make user-figures" --run "$(FIGURES_RUN)" --run "$(SEEDS_RUN)"
 
 # Trimmed-offset distribution over 30 mismatch seeds at the two extreme
 # corners, outside CI (about 60 whole-circuit runs)
