@@ -9,7 +9,8 @@ CONFIGS     := $(filter-out %.limits.toml,$(CONFIGS))
 
 LYP         := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all build gds extract png tables test pytest signoff results plots eye clean mismatch
+.PHONY: all build gds extract png tables test pytest signoff results plots user-figures eye crossings
+.PHONY: characteristics clean mismatch
 
 # Main job: the whole circuit at the typical corner
 all: build extract
@@ -71,12 +72,39 @@ results:
 plots:
 	python3 tools/plots.py build/signoff/kasgyr/spec doc
 
+# Supply rejection and head current tables for the datasheet. signoff run
+# leaves out benches that no row names, so these run on their own.
+JOBS         ?= $(shell nproc)
+FIGURES_RUN  := signoff sim signoff/kasgyr.toml psrr head_codes --corner tt,ss_cold,ss_hot,ff_hot
+SEEDS_RUN    := signoff sim signoff/kasgyr.toml psrr --corner tt --samples 10
+user-figures: build extract
+	$(FIGURES_RUN) -j $(JOBS) --out build/signoff/user_figures
+	$(SEEDS_RUN) -j $(JOBS) --out build/signoff/user_figures_seeds
+	python3 tools/user_figures.py build/signoff/user_figures/spec \
+	    build/signoff/user_figures_seeds/spec doc/user_figures.inc \
+	    --command "make user-figures" --run "$(FIGURES_RUN)" --run "$(SEEDS_RUN)"
+
 # Eye and baseline wander of the model over PRBS-15 NRZ, fitted at every
 # corner (needs matplotlib)
 EYE_RUN := signoff sim signoff/kasgyr.toml model --corner tt,ss_cold,ss_hot,ff_hot
 eye: build extract
 	$(EYE_RUN) -j 4 --out build/signoff/eye
 	python3 tools/eye.py build/signoff/eye/spec doc --command "make eye" --run "$(EYE_RUN)"
+
+# Every corner-free row's bench once at the four supply and passive
+# crossings, for the datasheet's minimum and maximum columns
+CROSSINGS_RUN := signoff sim benches/crossings.toml ac noise gyrator cmloop dac startup cmrr pd model
+CROSSINGS_RUN += wakeup trim --corner ff_lowv,ss_highv,ff_rhigh,ss_rlow --samples 0
+crossings: build extract
+	$(CROSSINGS_RUN) -j $(JOBS) --out build/signoff/crossings
+
+# Electrical characteristics from the last sign-off run and make crossings
+characteristics:
+	python3 tools/characteristics.py build/signoff/kasgyr/spec/values.csv \
+	    build/signoff/crossings/spec/values.csv doc/characteristics.inc \
+	    signoff/kasgyr.limits.toml signoff/kasgyr.toml \
+	    --signoff-run "signoff run signoff/kasgyr.toml, in make test" \
+	    --crossings-run "$(CROSSINGS_RUN), in make crossings"
 
 # Trimmed-offset distribution over 30 mismatch seeds at the two extreme
 # corners, outside CI (about 60 whole-circuit runs)
