@@ -67,6 +67,8 @@ clean:
 results:
 	python3 tools/results.py build/signoff/kasgyr/spec/values.csv README.md \
 	    signoff/kasgyr.limits.toml signoff/kasgyr.toml --rst doc/results.inc
+	python3 tools/model_table.py build/signoff/kasgyr/spec doc/model.inc \
+	    --run "signoff run signoff/kasgyr.toml, in make test"
 
 # Datasheet curves from the last sign-off run (needs matplotlib)
 plots:
