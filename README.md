@@ -93,10 +93,12 @@ Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and sampl
 
 The project needs the `signoff` command, which judges every row of the
 specification; only a last line of SIGNOFF PASS is signed off. It also needs
-ngspice 45 with XSPICE's d_cosim, Icarus Verilog 13, Yosys with read_slang,
+ngspice 45 with XSPICE's d_cosim and OSDI, OpenVAF (the read path's
+Verilog-A model), Icarus Verilog 13, Yosys with read_slang,
 OpenROAD-flow-scripts in `$FLOW_HOME`, the sky130A kit in `$PDK_ROOT`, and
-Python 3.11 with pytest and gdstk (from PyPI). signoff judges the drawn
-core with Magic, netgen and KLayout.
+Python 3.11 with pytest and gdstk (from PyPI); the datasheet's plots also
+need matplotlib. signoff judges the drawn core with Magic, netgen and
+KLayout.
 
 | Command | What it does |
 |---|---|
@@ -107,6 +109,10 @@ core with Magic, netgen and KLayout.
 | `make extract` | extracts the core and merges its parallel fingers for the whole-circuit benches |
 | `make png` | writes the core's picture, doc/core_layout.png |
 | `make mismatch` | runs the trim bench over 30 mismatch seeds at ss_cold and ff_hot, outside CI, and writes doc/mismatch.rst |
+| `make eye` | fits the model at the four corners and runs it over PRBS-15 NRZ at 100 and 200 Mb/s, writing doc/eye.png and doc/eye.inc |
+| `make crossings` | runs the benches once at the four supply and passive crossings (benches/crossings.toml) |
+| `make user-figures` | runs the supply rejection and head current benches and writes doc/user_figures.inc |
+| `make results`, `make characteristics`, `make plots` | write the README table and the datasheet's tables and curves from the last runs |
 
 ## Layout of the repository
 
@@ -115,9 +121,10 @@ core with Magic, netgen and KLayout.
 | spice/ | one SPICE subcircuit a block, and the top level |
 | layout/ | the gdstk script that draws the core |
 | rtl/ | the controller |
-| benches/ | ngspice benches and their measurement scripts |
+| model/ | the read path's Verilog-A model |
+| benches/ | ngspice benches, their measurement scripts, and the model's block benches (benches/model/) |
 | flow/ | the controller's OpenROAD flow |
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, and the results and offset tables that tools write for the datasheet |
 | tests/ | Python tests and the controller's testbenches |
-| tools/ | gm/ID tables, measurement code, leakage estimate, finger merge, layout picture |
+| tools/ | gm/ID tables, measurement code, model fit, eye, leakage estimate, finger merge, datasheet tables and pictures |
