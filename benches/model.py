@@ -60,7 +60,7 @@ def simulate(name, text, outputs):
         result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, name + ".log")) as log:
-        errors = [line for line in log if line.startswith("Error")]
+        errors = [line for line in log if line.startswith("Error") or "unrecognized parameter" in line]
     if result.returncode != 0 or errors:
         raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {errors[:1]}")
     return {output: measure.run_file(output) for output in outputs}

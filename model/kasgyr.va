@@ -28,7 +28,8 @@ module kasgyr_read(hp, hn, outp, outn);
 
     // Gyrator
     parameter real kint = 3e6     from (0:inf);     // integrator g3/Cg (1/s)
-    parameter real tz   = 50e-9   from [0:inf);     // damping zero Rz Cg (s)
+    parameter real r0   = 16e-6   from (0:inf);     // output resistance at g, times Cg (s)
+    parameter real tz   = 50e-9   from (0:inf);     // damping zero Rz Cg (s)
     parameter real g5   = 20e-6   from (0:inf);     // transconductor into x (S)
 
     // Second stage
@@ -65,11 +66,12 @@ module kasgyr_read(hp, hn, outp, outn);
         I(o1) <+ V(o1) + ddt(V(o1)) / (`M_TWO_PI * fp1);
         I(o1) <+ -a1 * (V(x, hn) + en * V(unit_en));
 
-        // Gyrator: T3/T4 integrate o1 on Cg with Rz in series, and T5/T6
-        // return g as a current into x. Seen from x this is an inductance
-        // L = 1 / (a1 kint g5) in parallel with rb.
-        I(gc) <+ ddt(V(gc)) - kint * V(o1);
-        I(g)  <+ V(g) - V(gc) - kint * tz * V(o1);
+        // Gyrator: T3/T4 drive g, which holds Cg behind Rz and the output
+        // resistance of T4 and its mirror, and T5/T6 return g as a current
+        // into x. Currents are scaled to a unit Cg. Seen from x this is an
+        // inductance L = 1 / (a1 kint g5) in parallel with rb.
+        I(g)  <+ V(g) / r0 + V(g, gc) / tz - kint * V(o1);
+        I(gc) <+ ddt(V(gc)) - V(g, gc) / tz;
         I(x, hn) <+ g5 * V(g) + ig * V(unit_ig);
 
         // Second stage

@@ -74,3 +74,17 @@ def test_eye_needs_both_levels():
 def test_wander_against_ideal_levels():
     departures = eye.wander([1.2, -0.7, 0.9], [1, 0, 1], 1.0)
     assert departures == pytest.approx([0.2, 0.3, -0.1])
+
+
+def test_moving_mean():
+    assert eye.moving_mean([1.0, 3.0, 5.0, 7.0], 2) == pytest.approx([2.0, 4.0, 6.0])
+    with pytest.raises(MeasureError):
+        eye.moving_mean([1.0], 2)
+
+
+def test_trimmed_card_has_no_offset():
+    card = ".model kasgyr_fit kasgyr_read\n+ a1   = 5.2\n+ vos  = 1.037e-02\n+ vcm  = 0.577\n"
+    assert "+ vos  = 0\n" in eye.trimmed(card)
+    assert "+ a1   = 5.2\n" in eye.trimmed(card)
+    with pytest.raises(MeasureError):
+        eye.trimmed(".model kasgyr_fit kasgyr_read\n+ a1   = 5.2\n")

@@ -33,6 +33,8 @@ SETTLE_BITS = 200            # start-up of the model's servo
 STEPS_PER_BIT = 16
 EDGE_SHARE = 0.1             # 10-90% edge, share of a bit
 SEED = 1
+AVERAGE_BITS = 16            # wander plot's running mean
+WANDER_PLOT_BITS = 3000
 
 
 # ---------------------------------------------------------------------------
@@ -96,6 +98,18 @@ def wander(samples, bits, level):
     return [value - (level if bit else -level) for value, bit in zip(samples, bits)]
 
 
+def moving_mean(values, count):
+    """Means of every run of count consecutive values."""
+    if not 0 < count <= len(values):
+        raise MeasureError("moving mean longer than its data")
+    total = sum(values[:count])
+    means = [total / count]
+    for index in range(count, len(values)):
+        total += values[index] - values[index - count]
+        means.append(total / count)
+    return means
+
+
 def best_phase(times, values, period, bits, start_bit, steps=32):
     """Sampling phase, in bits, that opens the eye widest."""
     best = None
@@ -136,6 +150,14 @@ def read_temperature(folder):
     return float(found[0])
 
 
+def trimmed(card):
+    """The card with its output offset trimmed out, as in read mode."""
+    text, count = re.subn(r"^\+ vos\s*=\s*\S+$", "+ vos  = 0", card, flags=re.M)
+    if count != 1:
+        raise MeasureError("the card has no single vos line")
+    return text
+
+
 def simulate(card, temperature, rate, bits, work):
     period = 1 / rate
     points = pwl_points(bits, period, EDGE_SHARE * period / 0.8, AMPLITUDE)
@@ -153,7 +175,7 @@ def simulate(card, temperature, rate, bits, work):
               "NREAD hp hn outp outn kasgyr_fit",
               "Coutp outp 0 0.5p",
               "Coutn outn 0 0.5p",
-              ".options num_threads=1",
+              ".options num_threads=1 method=gear",
               ".control",
               "save outp outn",
               f"tran {period / STEPS_PER_BIT:.6e} {stop:.6e} 0 {period / STEPS_PER_BIT:.6e}",
@@ -166,7 +188,7 @@ def simulate(card, temperature, rate, bits, work):
         result = subprocess.run(["ngspice", "-b", "eye.sp"], cwd=work, stdout=log,
                                 stderr=subprocess.STDOUT)
     with open(os.path.join(work, "eye.log")) as log:
-        errors = [line for line in log if line.startswith("Error")]
+        errors = [line for line in log if line.startswith("Error") or "unrecognized parameter" in line]
     if result.returncode != 0 or errors:
         raise MeasureError(f"eye run in {work} failed: {errors[:1]}")
     times, values = [], []
@@ -215,12 +237,17 @@ def plot(results, traces, out):
     axes[0].set_ylabel("outp - outn (mV)")
     corner, rate = max(((c, r) for c in results for r in RATES),
                        key=lambda key: results[key[0]][key[1]]["wander_pp"])
-    departures = results[corner][rate]["departures"]
-    axes[2].plot([(SETTLE_BITS + k) / rate * 1e6 for k in range(len(departures))],
-                 [d * 1e3 for d in departures], linewidth=0.3)
+    departures = results[corner][rate]["departures"][:WANDER_PLOT_BITS]
+    times = [(SETTLE_BITS + k) / rate * 1e6 for k in range(len(departures))]
+    axes[2].plot(times, [d * 1e3 for d in departures], linewidth=0.2, color="tab:blue")
+    mean = moving_mean(departures, AVERAGE_BITS)
+    axes[2].plot(times[AVERAGE_BITS - 1:], [d * 1e3 for d in mean], linewidth=0.8,
+                 color="tab:orange", label=f"mean of {AVERAGE_BITS} bits")
+    axes[2].legend(loc="upper right", fontsize="small")
     axes[2].set_xlabel("time (us)")
     axes[2].set_ylabel("departure from ideal level (mV)")
-    axes[2].set_title(f"Wander, {corner}, {rate / 1e6:.0f} Mb/s", fontsize="medium")
+    axes[2].set_title(f"Wander, {corner}, {rate / 1e6:.0f} Mb/s, first {WANDER_PLOT_BITS} bits",
+                      fontsize="medium")
     figure.tight_layout()
     figure.savefig(os.path.join(out, "eye.png"))
 
@@ -234,8 +261,10 @@ def table(results, command, runs):
               f"The table below gives the model's eye over one period of PRBS-15 "
               f"({BITS} bits, the first {SETTLE_BITS} left out) with a "
               f"+-{AMPLITUDE * 1e3:g} mV NRZ source in series with the 41 ohm head. "
-              "The ideal level is the model's own midband gain times the source, and the "
-              "wander is the peak-to-peak departure of the eye-centre samples from it.",
+              "The output offset is trimmed out, as in read mode. The ideal level is the "
+              "model's own midband gain times the source, and the wander is the "
+              "peak-to-peak departure of the eye-centre samples from it, which holds "
+              "baseline wander and intersymbol interference together.",
               "",
               ".. list-table::",
               "   :header-rows: 1",
@@ -275,7 +304,7 @@ def main():
         setups = {}
         for corner in CORNERS:
             folder = os.path.join(arguments.spec, "model", corner)
-            setups[corner] = (read_card(folder), read_temperature(folder),
+            setups[corner] = (trimmed(read_card(folder)), read_temperature(folder),
                               AMPLITUDE * 10 ** (read_figure(folder, "gain_db") / 20))
 
         def one(key):
