@@ -35,6 +35,7 @@ EDGE_SHARE = 0.1             # 10-90% edge, share of a bit
 SEED = 1
 AVERAGE_BITS = 16            # wander plot's running mean
 WANDER_PLOT_BITS = 3000
+EYE_PLOT_BITS = 200
 
 
 # ---------------------------------------------------------------------------
@@ -221,11 +222,11 @@ def plot(results, traces, out):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2), dpi=100)
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2), dpi=80)
     for axis, rate in zip(axes[:2], RATES):
         times, values = traces[rate]
         period = 1 / rate
-        first = len(times) - 400 * STEPS_PER_BIT
+        first = len(times) - EYE_PLOT_BITS * STEPS_PER_BIT
         for start in range(first, len(times) - 2 * STEPS_PER_BIT, STEPS_PER_BIT):
             span = slice(start, start + 2 * STEPS_PER_BIT + 1)
             base = times[start]
@@ -233,7 +234,7 @@ def plot(results, traces, out):
                       [v * 1e3 for v in values[span]], color="tab:blue",
                       linewidth=0.3, alpha=0.3)
         axis.set_xlabel("time (bits)")
-        axis.set_title(f"tt, {rate / 1e6:.0f} Mb/s, last 400 bits", fontsize="medium")
+        axis.set_title(f"tt, {rate / 1e6:.0f} Mb/s, last {EYE_PLOT_BITS} bits", fontsize="medium")
     axes[0].set_ylabel("outp - outn (mV)")
     corner, rate = max(((c, r) for c in results for r in RATES),
                        key=lambda key: results[key[0]][key[1]]["wander_pp"])
