@@ -597,3 +597,49 @@ extraction is one flat subcircuit whose inner nets carry names such as
 xpair_src in place of xpair.src. The bench now probes the extracted names.
 It therefore runs only on the extracted core, and ``signoff sim`` with
 ``--schematic`` fails on those lines.
+
+41. Read path model
+===================
+
+The first build of model/kasgyr.va drew no current at all in ngspice.
+OpenVAF compiles a white_noise source whose power depends on a parameter
+into a device that contributes nothing, with no message. Each noise source
+is now a unit white noise on a node of its own, scaled where it is used,
+and a resistor written that way gives the same output noise as ngspice's
+own.
+
+The first fit took the head bias's noise as a current across the head,
+measured with x held to hn, and the model's input noise came out 7% below
+the transistors' at tt and 11% below at ss_cold (model bench). Part of that
+noise reaches hp and hn in common mode and turns differential at x, whose
+coupling capacitor has no twin on hn. The bench now takes the head bias
+devices' share of the noise at x itself, with x set free, and the model
+lands within 2% of the transistors at every corner.
+
+The integrator's output resistance was fitted but not declared in the
+model, and ngspice only warned that the card held an unknown parameter.
+The model now has it, and the model bench and tools/eye.py fail on that
+warning. The model's low corner moved from 1% to 2 to 3% above the
+transistors'.
+
+The first eye runs gave eye heights that changed by a factor of two between
+two fits that differed by 0.2% in one parameter. Trapezoidal integration
+had stepped the output by 14 mV at one edge, and the servo held the error
+for microseconds. The eye deck now integrates with Gear's method, and its
+eye height moves by 0.2% when the step is halved.
+
+42. Supply rejection
+====================
+
+The supply rejection of the read path is 23 to 28 dB at 20 and 100 MHz
+over the corners (psrr bench, make user-figures), with a spread of about
+1 dB over ten mismatch seeds, so it is systematic. A supply ripple moves hp
+by 0.52 V per volt at 20 MHz and hp - hn by 51 mV per volt (psrr bench at
+tt, with the two terminals printed). The head's source DAC is a pfet array
+whose drains sit on hp, so its drain capacitance to the well couples vdd
+into hp, while the sink on hn is referred to vss. The head's common mode
+then moves with the supply, and the single coupling capacitor turns part
+of it into a difference at x. The specification sets no limit on supply
+rejection, and the design keeps it as it is. A matching capacitance from
+hn to vdd, or a source referred through a filtered gate to a quiet
+supply, would be the first cures to try.
