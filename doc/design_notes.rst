@@ -634,12 +634,14 @@ eye height moves by 0.2% when the step is halved.
 The supply rejection of the read path is 23 to 28 dB at 20 and 100 MHz
 over the corners (psrr bench, make user-figures), with a spread of about
 1 dB over ten mismatch seeds, so it is systematic. A supply ripple moves hp
-by 0.52 V per volt at 20 MHz and hp - hn by 51 mV per volt (psrr bench at
-tt, with the two terminals printed). The head's source DAC is a pfet array
-whose drains sit on hp, so its drain capacitance to the well couples vdd
-into hp, while the sink on hn is referred to vss. The head's common mode
-then moves with the supply, and the single coupling capacitor turns part
-of it into a difference at x. The specification sets no limit on supply
+by 0.52 V per volt at 20 MHz and hp - hn by 51 mV per volt (a scratch copy
+of the psrr bench at tt that printed the two terminals). The head's source
+DAC is a pfet array whose drains sit on hp, so its drain capacitance to the
+well couples vdd into hp, while the sink on hn is referred to vss. That
+reading of the cause was not tested by a run. The head's common mode also
+moves with the supply, and the single coupling capacitor is expected to
+turn part of it into a difference at x, as it does with the head bias's
+common-mode noise (note 41). The specification sets no limit on supply
 rejection, and the design keeps it as it is. A matching capacitance from
 hn to vdd, or a source referred through a filtered gate to a quiet
 supply, would be the first cures to try.
