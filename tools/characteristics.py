@@ -69,6 +69,8 @@ def source(name, netlists, drawn, model_rows):
         return "model"
     if netlist == "schematic" and name in drawn:
         return "extraction"
+    if netlist == "configured":
+        return "controller in Icarus and OpenROAD"
     return netlist
 
 
@@ -101,11 +103,7 @@ def table(specs, found, netlists, drawn, model_rows):
                         f"{high[0]:.4g} ({high[1]})",
                         spec.get("unit", ""), limit_text(spec),
                         source(name, netlists, drawn, model_rows)))
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for entry in [header] + entries:
-        lines.append(f"   * - {entry[0]}")
-        lines.extend(f"     - {field}" for field in entry[1:])
-    return "\n".join(lines) + "\n"
+    return "\n".join(results.list_table(header, entries)) + "\n"
 
 
 def main():
@@ -121,11 +119,7 @@ def main():
     try:
         signoff_rows = measure.read_values(args.signoff_values)
         crossing_rows = measure.read_values(args.crossings_values)
-        specs, configs = [], []
-        for config in args.configs:
-            with open(config, "rb") as handle:
-                configs.append(tomllib.load(handle))
-            specs.extend(configs[-1].get("spec", []))
+        specs, configs = results.load_configs(args.configs)
         with open(args.crossings_config, "rb") as handle:
             crossing_corners = {corner["name"] for corner in tomllib.load(handle).get("corner", [])}
         if not crossing_corners:

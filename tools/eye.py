@@ -135,20 +135,21 @@ def read_card(folder):
     return card
 
 
-def read_figure(folder, name):
-    with open(os.path.join(folder, "command.log")) as handle:
-        found = re.findall(rf"^{name} = (\S+)$", handle.read(), re.M)
+def single_match(path, pattern):
+    """The one value that pattern's group matches in a file's lines."""
+    with open(path) as handle:
+        found = re.findall(pattern, handle.read(), re.M)
     if len(found) != 1:
-        raise MeasureError(f"{folder}: {name} printed {len(found)} times")
+        raise MeasureError(f"{path}: {len(found)} lines match {pattern!r}, expected one")
     return float(found[0])
+
+
+def read_figure(folder, name):
+    return single_match(os.path.join(folder, "command.log"), rf"^{name} = (\S+)$")
 
 
 def read_temperature(folder):
-    with open(os.path.join(folder, "read.sp")) as handle:
-        found = re.findall(r"^\.temp (\S+)$", handle.read(), re.M)
-    if len(found) != 1:
-        raise MeasureError(f"{folder}: no single .temp line in read.sp")
-    return float(found[0])
+    return single_match(os.path.join(folder, "read.sp"), r"^\.temp (\S+)$")
 
 
 def trimmed(card):

@@ -14,6 +14,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError  # noqa: E402
+from results import list_table  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 
@@ -74,14 +75,6 @@ def load(spec):
         if missing:
             raise MeasureError(f"{path} lacks {', '.join(missing)}")
     return figures
-
-
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {field}" for field in row[1:])
-    return lines
 
 
 def write(figures, run):

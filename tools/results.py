@@ -111,12 +111,28 @@ def markdown(lines, entries):
     return "\n".join(lines + ["| " + " | ".join(entry) + " |" for entry in entries])
 
 
-def restructured(entries, run):
-    lines = [f"Figures from ``{run}``, worst over the corners and samples that each row names.", "",
-             ".. list-table::", "   :header-rows: 1", ""]
-    for entry in [("Row", "Limit", "Worst", "Where", "Netlist", "Status")] + list(entries):
+def list_table(header, entries):
+    """Lines of a reStructuredText list-table."""
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for entry in [header] + list(entries):
         lines.append(f"   * - {entry[0]}")
         lines.extend(f"     - {field}" for field in entry[1:])
+    return lines
+
+
+def load_configs(paths):
+    """The configurations and all their [[spec]] rows, in file order."""
+    specs, configs = [], []
+    for path in paths:
+        with open(path, "rb") as handle:
+            configs.append(tomllib.load(handle))
+        specs.extend(configs[-1].get("spec", []))
+    return specs, configs
+
+
+def restructured(entries, run):
+    lines = [f"Figures from ``{run}``, worst over the corners and samples that each row names.", ""]
+    lines += list_table(("Row", "Limit", "Worst", "Where", "Netlist", "Status"), entries)
     return "\n".join(lines) + "\n"
 
 
@@ -130,11 +146,7 @@ def main():
     args = parser.parse_args()
     try:
         rows = measure.read_values(args.values)
-        specs, configs = [], []
-        for config in args.configs:
-            with open(config, "rb") as handle:
-                configs.append(tomllib.load(handle))
-            specs.extend(configs[-1].get("spec", []))
+        specs, configs = load_configs(args.configs)
         drawn = drawn_rows(specs, configs, os.getcwd())
         with open(args.readme) as handle:
             text = handle.read()
