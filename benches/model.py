@@ -83,14 +83,8 @@ def coupling_capacitor():
     """Cc at this corner: the core's MIM between x and hp, alone."""
     with open(os.environ["SIGNOFF_NETLIST"]) as handle:
         netlist = handle.read()
-    core = re.search(r"^\.subckt kasgyr_core .*?^\.ends", netlist, re.S | re.M | re.I)
-    if not core:
-        raise MeasureError("kasgyr_core is not in the netlist")
-    found = [line.split(None, 3) for line in core.group(0).splitlines()
-             if re.match(r"X\S*\s+(x\s+hp|hp\s+x)\s+sky130_fd_pr__cap_mim_m3_1\s", line)]
-    if len(found) != 1:
-        raise MeasureError(f"expected one MIM between x and hp, found {len(found)}")
-    model, rest = found[0][3].split(None, 1)
+    model, rest = modelfit.two_terminal_device(netlist, "kasgyr_core", ("x", "hp"),
+                                               "sky130_fd_pr__cap_mim_m3_1")
     text = "\n".join([
         "kasgyr model fit: coupling capacitor",
         f".include {os.environ['SIGNOFF_HEADER']}",
@@ -149,8 +143,8 @@ def front_end():
 
     # Noise: the amplifier's referred to x, the gyrator's into x, and the
     # head bias's as the current across the head that gives its share at x
-    fit["en"] = _spot(data["noise_amplifier.txt"])
-    fit["ig"] = _spot(data["noise_gyrator.txt"]) / METER_OHM
+    fit["en"] = modelfit.spot_value(data["noise_amplifier.txt"])
+    fit["ig"] = modelfit.spot_value(data["noise_gyrator.txt"]) / METER_OHM
     shares = measure.device_totals(measure.read_raw(data["noise_x.raw"]))
     head_bias = [power for device, power in shares.items() if HEAD_BIAS.search(device)]
     if not head_bias:
@@ -168,20 +162,6 @@ def front_end():
     return fit
 
 
-def _spot(text):
-    """The one value of a single-frequency wrdata file."""
-    rows = [line.split() for line in text.splitlines() if line.strip()]
-    if len(rows) != 1 or len(rows[0]) != 2:
-        raise MeasureError(f"expected one frequency and one value, found {rows[:2]}")
-    try:
-        value = float(rows[0][1])
-    except ValueError:
-        raise MeasureError(f"not a number: {rows[0][1]!r}") from None
-    if not value > 0:
-        raise MeasureError(f"noise {value!r} is not positive")
-    return value
-
-
 # ---------------------------------------------------------------------------
 # Read path, transistors against model
 # ---------------------------------------------------------------------------
@@ -191,7 +171,7 @@ def response(name, text):
     gain, low, high = measure.corners_3db(columns["time"], columns["gain"], MIDBAND_HZ)
     if low is None or high is None:
         raise MeasureError(f"{name}: a -3 dB corner lies beyond the sweep")
-    return {"gain_db": gain, "f_low": low, "f_high": high, "en": _spot(data["noise.txt"])}
+    return {"gain_db": gain, "f_low": low, "f_high": high, "en": modelfit.spot_value(data["noise.txt"])}
 
 
 def model_card(fit):

@@ -21,7 +21,9 @@ drives the outputs. A StrongARM comparator on the outputs lets the
 controller trim the offset by successive approximation at the end of every
 wake-up. A beta-multiplier bias on res_high_po sets the amplifier's
 currents, so the gain follows the ratio of poly resistors. The head current
-and the DAC are mirrored from the host's 20 uA reference.
+and the DAC are mirrored from the host's 20 uA reference. A Verilog-A model
+of the read path, fitted to block benches at each corner, serves the
+records that are too long for transistor simulation (section 8).
 
 2. Pins
 =======
@@ -77,31 +79,50 @@ The figures of section 4 hold under the conditions below.
      - 41 ohm, 1 pF from each terminal to ground, 8 mA (code 12)
    * - Output load
      - 0.5 pF on each output
-   * - Corners simulated
+   * - Controller clock
+     - CLOCK_RANGE
+   * - Locked corners
      - tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C),
        ss_hot (1.62 V, 85 C, high R and C), ff_hot (1.98 V, 85 C, low R and C)
+   * - Crossings
+     - ff_lowv (ff, 1.62 V, 85 C, low R and C), ss_highv (ss, 1.98 V,
+       -20 C, high R and C), ff_rhigh (ff, 1.98 V, 85 C, high R and C),
+       ss_rlow (ss, 1.62 V, -20 C, low R and C)
 
-4. Characteristics
-==================
+4. Electrical characteristics
+=============================
 
-The table below gives each figure's worst value over the corners, and over
-five mismatch seeds where the row names them, from the sign-off run named
-in section 8. Every bench that holds the core simulates its extraction, and
-the other blocks from their schematics with estimated wire loads, as the
-Netlist column says. None comes from the model yet.
+The table below gives each row's minimum, typical and maximum value. The
+minimum and maximum are taken over the locked corners of the sign-off run
+in ``make test``, with its mismatch seeds where a row names them, and over
+the four crossings of ``make crossings``, which run without mismatch. Each
+cell names the corner, and the seed where there is one. The typical value
+is the figure at tt, or the median of tt's seeds. Rows that set their own
+corner or supply are taken from the sign-off run alone. The last column
+says whether the figure comes from the extracted core with the other
+blocks' schematics (extraction), from schematics alone, or from the
+Verilog-A model. Noise is an estimate from .noise.
 
-.. include:: results.inc
+.. include:: characteristics.inc
 
-The gain at the four corners is shown below, from the ac bench of the same
-run. The low corner follows the gyrator's f0. The gain is lowest at ss_cold
-among the four corners, where the first stage's tail has the least
-headroom, and lowest of all at ff with the low supply (the row
-gain_ff_low_supply).
+The sign-off run's own table, with each row's worst value against its
+limit, is in the README.
+
+Gain and input noise at tt and the two extreme corners are shown below,
+from the ac and noise benches of the same sign-off run.
 
 .. figure:: gain.png
 
-   Gain against frequency, head at 8 mA, extracted core (drawn by
-   tools/plots.py)
+   Gain and input-referred noise against frequency, head at 8 mA, extracted
+   core (drawn by tools/plots.py)
+
+The supply rejection of the read path is given below, from the psrr bench
+(``make user-figures``). It is the weakest figure of the design, because
+the head's source couples the supply into hp (design notes, "Supply
+rejection"). The specification sets no limit on it.
+
+.. include:: user_figures.inc
+   :end-before: .. head current table
 
 5. Wake-up and trim
 ===================
@@ -149,13 +170,82 @@ the last 20 MHz period whose output amplitude is more than 1 dB from its
 final value, and the end of the last period whose mean is more than 5 mV
 from its final value.
 
+CLOCK_TEXT
+
+POWERUP_TEXT
+
 The trimmed offset's spread over mismatch is taken from a longer run than
 the sign-off's five seeds a corner, at the two corners with the largest
 DAC step and the smallest span.
 
 .. include:: mismatch.rst
 
-6. Blocks
+6. Power-down
+=============
+
+While pd is high the bias generator, the head current, the amplifier and
+the comparator are off, the controller's clock is gated, and rdy is low.
+The host's 20 uA reference into iref stays on and is not counted. The
+power-down current (row pd_current in section 4) is the supply current of
+the analog blocks from a transient with clk running, plus the controller's
+leakage, which is estimated from the kit's ff_100C_1v95 Liberty on a Yosys
+mapping of the controller, because ngspice runs the controller in Icarus.
+imr[3:0] must change only while pd is high. A rising pd takes effect at
+once, and a falling pd starts the wake-up of section 5.
+
+7. Head current
+===============
+
+The head current is set by imr[3:0] in steps of a sixteenth of the current
+at code 15, mirrored from iref. The current at each code is given below,
+from the head_codes bench (``make user-figures``).
+
+.. include:: user_figures.inc
+   :start-after: .. head current table
+
+8. Read path model
+==================
+
+model/kasgyr.va is a differential small-signal model of the read path in
+read mode, compiled with OpenVAF and run through ngspice's OSDI interface.
+It holds the coupling capacitor Cc from hp to x, the capacitance Cx and the
+damping resistor Rb from x to hn, the first stage as a gain A1 with one
+pole, the gyrator as an integrator (g3/Cg with the damping zero Rz Cg and
+the output resistance at its node g) followed by the transconductance g5
+into x, and the second stage as a gain A2 with one pole. Seen from x the
+gyrator is an inductance L = 1/(A1 g5 g3/Cg). The noise sources are the
+amplifier's input noise at x, Rb's thermal noise, the gyrator's output
+noise into x and the head bias's noise across the head. The output offset
+before trim is a constant at the outputs.
+
+The model bench (benches/model.py) fits every parameter at the corner that
+it runs. Its block benches are the coupling capacitor alone, and the front
+end in read mode with the servo loop closed at DC and open at signal
+frequencies, x driven against hn, and the second stage and comparator as
+loads (benches/model/front.spice). It then runs the read path on
+transistors and on the model with the same head and loads, and prints the
+model's low corner error against the transistors' (row model_f_low). The
+tables below come from the model bench of the sign-off run.
+
+.. include:: model.inc
+
+``make eye`` runs the model fitted at each corner over one period of a
+PRBS-15 NRZ pattern at 100 and 200 Mb/s. Because the read path's low corner
+lies near 0.5 MHz, long runs of equal bits pull the baseline. The eye keeps
+34 to 46% of its ideal height at 100 Mb/s and 54 to 62% at 200 Mb/s, where
+the same runs of equal bits last half as long. A read channel that feeds
+NRZ data to this part needs a code with bounded runs, or baseline
+restoration of its own.
+
+.. include:: eye.inc
+
+.. figure:: eye.png
+
+   Eye of the model at tt, and the departure of the eye-centre samples from
+   their ideal level at the corner with the most wander (drawn by
+   tools/eye.py)
+
+9. Blocks
 =========
 
 The circuit has six analog blocks and one controller.
@@ -187,8 +277,8 @@ The circuit has six analog blocks and one controller.
    * - kasgyr_ctrl
      - wake-up sequencer and SAR search (rtl/kasgyr_ctrl.sv)
 
-7. Core layout
-==============
+10. Core layout
+===============
 
 The core (kasgyr_core: input pair, gyrator and Cc) is drawn by
 layout/kasgyr_core.py with gdstk and measures 381 by 346 um. Its transistors
@@ -245,7 +335,7 @@ holds it to the kit's KLayout and Magic DRC decks, LVS against its
 schematics, a capacitance extraction, and the phase margin of its gyrator
 loop in bench fixtures (benches/core_gyrator.spice). The table below gives
 the figures of ``signoff run signoff/kasgyr_core.toml`` in the CI run of
-section 8, whose verdict was SIGNOFF PASS.
+section 11, whose verdict was SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -267,19 +357,7 @@ The main configuration simulates the extracted core, with its parallel
 fingers merged, in every bench that holds it. Its other blocks are
 simulated from their schematics.
 
-8. Verification status
-======================
+11. Verification status
+=======================
 
-The figures of section 4 come from ``signoff run signoff/kasgyr.toml`` in
-the CI run of ``make test`` on a clean clone, 1193 s on 8 cores, whose
-verdict was SIGNOFF OPEN. The core's layout is signed off by its own
-configuration in the same run (SIGNOFF PASS). The controller's testbench and
-reset test ran in Icarus, and its layout came from OpenROAD's stock flow
-with a 5% derate. The Verilog-A model and its planted fault are not built
-yet, and the servo's error at the first strobe is above its share at the
-slow corners. Both stand in the pending list of the sign-off configuration.
-Noise is an estimate from .noise, which ngspice's clocked circuits do not
-change. The power-down current adds the controller's leakage as an estimate
-from the kit's ff_100C_1v95 Liberty, because the controller runs in Icarus.
-For the same reason the active power holds the controller's output buffers
-but not its registers, whose clock is gated off after rdy.
+STATUS_TEXT

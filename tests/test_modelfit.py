@@ -122,3 +122,49 @@ def test_zero_reference_fails():
 def test_unequal_responses_fail():
     with pytest.raises(MeasureError):
         modelfit.ratio([1, 2], [1])
+
+
+# ---------------------------------------------------------------------------
+# Netlists and spot values
+# ---------------------------------------------------------------------------
+NETLIST = """* extracted
+.subckt kasgyr_core vdd vss hp hn o1a o1b pbias hold fast xg x
+X0 vdd pbias xgyr_s5 vdd sky130_fd_pr__pfet_01v8_lvt w=5.2 l=2.5
+X1 x hp sky130_fd_pr__cap_mim_m3_1 l=25 w=25 m=24 mult=24
+X40 xgyr_gz2 vss sky130_fd_pr__cap_mim_m3_1 l=24 w=24 m=6 mult=6
+.ends
+.subckt other a b
+X1 x hp sky130_fd_pr__cap_mim_m3_1 l=5 w=5
+.ends
+"""
+
+
+def test_device_between_nodes():
+    model, rest = modelfit.two_terminal_device(NETLIST, "kasgyr_core", ("hp", "x"),
+                                               "sky130_fd_pr__cap_mim_m3_1")
+    assert model == "sky130_fd_pr__cap_mim_m3_1"
+    assert rest == "l=25 w=25 m=24 mult=24"
+
+
+def test_device_missing_or_repeated_fails():
+    with pytest.raises(MeasureError):
+        modelfit.two_terminal_device(NETLIST, "kasgyr_core", ("x", "hn"),
+                                     "sky130_fd_pr__cap_mim_m3_1")
+    doubled = NETLIST.replace("X40 xgyr_gz2 vss", "X40 hp x")
+    with pytest.raises(MeasureError):
+        modelfit.two_terminal_device(doubled, "kasgyr_core", ("x", "hp"),
+                                     "sky130_fd_pr__cap_mim_m3_1")
+    with pytest.raises(MeasureError):
+        modelfit.two_terminal_device(NETLIST, "nokit_core", ("x", "hp"),
+                                     "sky130_fd_pr__cap_mim_m3_1")
+
+
+def test_spot_value():
+    assert modelfit.spot_value(" 2.0e+07  1.42e-09 \n") == pytest.approx(1.42e-9)
+
+
+@pytest.mark.parametrize("text", ["", "2e7 1e-9\n3e7 1e-9\n", "2e7 nan?\n", "2e7 -1e-9\n",
+                                  "2e7\n"])
+def test_spot_value_garbled(text):
+    with pytest.raises(MeasureError):
+        modelfit.spot_value(text)

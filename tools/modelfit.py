@@ -2,6 +2,7 @@
 # modelfit.py    read path model parameters from block responses
 # ---------------------------------------------------------------------------
 import math
+import re
 
 from measure import MeasureError, corners_3db
 
@@ -128,3 +129,42 @@ def error_pct(value, reference):
     if reference == 0:
         raise MeasureError("zero reference")
     return 100 * abs(value - reference) / abs(reference)
+
+
+# ---------------------------------------------------------------------------
+# Netlists and spot values
+# ---------------------------------------------------------------------------
+def two_terminal_device(netlist, subckt, nodes, model):
+    """Model and parameters of the one device of a kind between two nodes.
+
+    Looks inside subckt of a SPICE netlist for an X instance of model whose
+    first two nodes are the given pair, in either order.
+    """
+    body = re.search(rf"^\.subckt\s+{re.escape(subckt)}\s.*?^\.ends", netlist,
+                     re.S | re.M | re.I)
+    if not body:
+        raise MeasureError(f"{subckt} is not in the netlist")
+    found = []
+    for line in body.group(0).splitlines():
+        fields = line.split()
+        if (len(fields) >= 4 and fields[0][:1].upper() == "X" and fields[3] == model
+                and set(fields[1:3]) == set(nodes) and fields[1] != fields[2]):
+            found.append(fields[3:])
+    if len(found) != 1:
+        raise MeasureError(f"expected one {model} between {nodes[0]} and {nodes[1]}, "
+                           f"found {len(found)}")
+    return found[0][0], " ".join(found[0][1:])
+
+
+def spot_value(text):
+    """The one value of a single-frequency wrdata file."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if len(rows) != 1 or len(rows[0]) != 2:
+        raise MeasureError(f"expected one frequency and one value, found {rows[:2]}")
+    try:
+        value = float(rows[0][1])
+    except ValueError:
+        raise MeasureError(f"not a number: {rows[0][1]!r}") from None
+    if not value > 0:
+        raise MeasureError(f"value {value!r} is not positive")
+    return value
