@@ -117,17 +117,17 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
      - Time from pd's fall
      - Action
    * - Start
-     - 30
-     - 0.03 to 0.63 us
+     - 36
+     - 0.03 to 0.75 us
      - bias starts; iref filters bypassed; x held on hn; integrator reset
    * - Fast settle
      - 15
-     - 0.63 to 0.93 us
+     - 0.75 to 1.05 us
      - filter bypass opens one cycle before hold; integrator tail raised
        four times, with more damping resistance
    * - Settle
-     - 65
-     - 0.93 to 2.23 us
+     - 59
+     - 1.05 to 2.23 us
      - servo at its normal bandwidth
    * - Search
      - 15
@@ -275,9 +275,14 @@ the CI run of ``make test`` on a clean clone, 1193 s on 8 cores, whose
 verdict was SIGNOFF OPEN. The core's layout is signed off by its own
 configuration in the same run (SIGNOFF PASS). The controller's testbench and
 reset test ran in Icarus, and its layout came from OpenROAD's stock flow
-with a 5% derate. The Verilog-A model and its planted fault are not built
-yet, and the servo's error at the first strobe is above its share at the
-slow corners. Both stand in the pending list of the sign-off configuration.
+with a 5% derate. In that run the Verilog-A model and its planted fault
+were not built yet, and the servo's error at the first strobe was above its
+share at the slow corners. Both stood in the pending list of the sign-off
+configuration. The servo's error was mended after that run by a resized
+T5/T6 transconductor and a longer Start phase (Design notes, note 41).
+Single-corner runs of the wakeup, trim, ac, noise and gyrator benches at the
+four corners meet their rows, with that error at most 0.73 mV, but the
+figures of section 4 have not been retaken by a whole sign-off run.
 Noise is an estimate from .noise, which ngspice's clocked circuits do not
 change. The power-down current adds the controller's leakage as an estimate
 from the kit's ff_100C_1v95 Liberty, because the controller runs in Icarus.

@@ -404,7 +404,7 @@ After the tails moved to lvt units, the dac bench still made pbias with its
 own standard pfet diode, so the second stage's tail ran at several times
 its current and the outputs sat at 1.6 V. The bench's diode is now the lvt
 tail unit, as in the bias generator.
-=======
+
 35. Common-mode rejection lost at the sink's filtered gate
 ==========================================================
 
@@ -597,3 +597,46 @@ extraction is one flat subcircuit whose inner nets carry names such as
 xpair_src in place of xpair.src. The bench now probes the extracted names.
 It therefore runs only on the extracted core, and ``signoff sim`` with
 ``--schematic`` fails on those lines.
+
+41. Servo residue at the slow corners
+=====================================
+
+The servo's error at the first strobe was 5.8 mV at the output at ss_cold
+and 3.3 mV at ss_hot (wakeup bench). A copy of the wakeup bench recorded
+the first stage's output, x against hn, the integrator's nodes, hn and the
+head current from pd's fall to 6 us, at all four corners. The head current
+was within 1 uA of its final value from 2.2 us on, 0.04 mV across the head.
+No slow tail of the integrator's finite gain showed either. From the end of
+fast settle to rdy, three-pole fits of the first stage's output left 6 to
+13 uV rms, and their slowest poles were the normal loop's complex pair,
+with a decay time of 0.42 us at tt, 0.50 us at ss_cold, 0.52 us at ss_hot
+and 0.36 us at ff_hot. Over the 1.3 us before the strobe that pair keeps 5
+to 8% of the state error that fast settle hands over, and the error handed
+over was large. Cg sat 5.2 mV above its normal level at tt, 14.8 mV at
+ss_cold and 10 mV at ss_hot when fast settle ended.
+
+Two causes put it there. Cg is reset to vr, but T5/T6 balanced 6.5 mV below
+vr at tt, ss_cold and ss_hot and 12 mV below it at ff_hot, because their L = 1
+pair and W = 2 mirror followed the 0.27 V between d5 and x. At ss_cold, hold
+also opened while the head's common mode was still 60 mV low and its
+voltage 2.2 mV high, both settling with a time constant near 30 ns, which
+put 2 mV on x through Cc. Fast settle removes neither within its 0.3 us.
+With a scratch controller that held fast settle for 4 us at ss_cold, its
+loop decayed with real poles at 0.34 and 0.16 us, because RzF damps it
+slightly beyond critical, and its null lay 0.8 mV from the normal one at the
+first stage's output. The 2 to 3.5 mV seen at the end of fast settle before
+(note 32) was that loop's unfinished approach, not its null. A scratch
+controller that opened hold 0.2 us later at ss_cold cut the first stage's
+error at the strobe from 1.37 to 0.40 mV, about 1.7 mV at the output.
+
+T5/T6 are now W = 20, L = 2 on a W = 16, L = 4 mirror, whose diode sits near
+x, and balance 1.0 to 2.1 mV below vr (operating points of the chain with
+the extracted core). Start lasts 36 cycles and normal settling 59, so the
+search and rdy keep their times. The wakeup bench gives 0.11 mV at tt,
+0.73 mV at ss_cold, 0.52 mV at ss_hot and 0.44 mV at ff_hot, and a wake-up
+time of 2.57 us at every corner, where ss_cold took 2.68 us before. The
+trim bench's five seeds give at most 8.0, 9.8, 10.9 and 7.4 mV at the four
+corners in that order. Against the last sign-off run the gyrator's worst
+phase margin fell from 69.8 to 67.2 degrees (ff_hot), and the worst gain,
+corners and noise of the ac and noise benches moved by at most 0.03 dB,
+0.5% and 0.01 nV/rtHz.

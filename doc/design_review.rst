@@ -98,7 +98,7 @@ cut follows in its own section.
        transient.
      - high
      - Damping by Rz in series with Cg, which carries no steady current.
-       Fast settle ends 1.02 us before the first strobe. The T3/T4 mirror
+       Fast settle ends 1.2 us before the first strobe. The T3/T4 mirror
        runs in weak inversion in both modes and T3/T4 at L = 2, which cut
        the null shift from 40 mV to a few mV at the first stage's output,
        and the fast-settle tail is four times the normal one.
@@ -159,24 +159,27 @@ Figures are from the extracted core unless they say otherwise.
      - Trimmed offset tail at ss_cold, which five seeds a corner cannot
        show.
      - medium
-     - The servo residue was brought down where it came from the end of
-       fast settle (DR11). Over 30 seeds the trimmed offset is at most
-       17.5 mV at ss_cold (mean 8.8, sigma 4.5 mV) and 11.7 mV at ff_hot,
-       with no sample over 20 mV. The mean plus three sigma at ss_cold is
-       22 mV, so the tail there is not closed with margin while the servo
-       residue stays above its share. The distribution is kept in the
-       datasheet's section on wake-up and trim.
+     - The servo residue was brought within its share (DR11). Over 30
+       seeds, in a run made before that change, the trimmed offset was at
+       most 17.5 mV at ss_cold (mean 8.8, sigma 4.5 mV) and 11.7 mV at
+       ff_hot, with no sample over 20 mV. The mean plus three sigma at
+       ss_cold was 22 mV. The 30-seed run has not been repeated since, so
+       the tail there is not yet shown closed with margin. The distribution
+       is kept in the datasheet's section on wake-up and trim.
      - row offset; ``make mismatch``
    * - DR11
      - Servo error at the first strobe, 4.8 mV at the output at tt and up
        to 6.7 mV over the corners in the first cut.
      - high
-     - Integrator mirror at a sixteenth of its gate area, damping resistor
-       added in fast settle, 15 fast and 65 normal settle cycles. The error
-       is 0.01 mV at tt and 0.48 mV at ff_hot, but 3.3 mV at ss_hot and
-       5.8 mV at ss_cold. There fast settle leaves the first stage a few mV
-       off its normal-mode null, and the normal phase cannot remove it by
-       the first strobe. Still open and listed.
+     - Integrator mirror at a sixteenth of its gate area and a damping
+       resistor added in fast settle. The error left at the slow corners
+       came from the state that fast settle handed over, not from its null:
+       T5/T6 balanced 6.5 mV from Cg's reset level, and at ss_cold hold
+       opened before the head's common mode had settled. T5/T6 are now
+       W = 20, L = 2 on a W = 16, L = 4 mirror, and Start lasts 36 cycles,
+       with 15 fast and 59 normal settle cycles. The wakeup bench gives
+       0.11 mV at tt, 0.73 mV at ss_cold, 0.52 mV at ss_hot and 0.44 mV at
+       ff_hot.
      - row servo_residue
    * - DR16
      - The DAC gate's short pull-up leaks into the 1 Mohm filter after the
@@ -225,8 +228,9 @@ its fixes and have not yet had an independent review of their own.
    * - Damping of fast settle by Rz in series with Cg, no proportional path
      - A proportional path carries a steady current that steps x when fast
        settle ends.
-   * - Wake-up counts 30, 15 fast, 65, 15 and 1 cycles, rdy at 2.53 us
-     - Fast settle ends 1.3 us before the first strobe (DR11).
+   * - Wake-up counts 36, 15 fast, 59, 15 and 1 cycles, rdy at 2.53 us
+     - Hold opens after the head's common mode has settled at ss_cold, and
+       fast settle ends 1.2 us before the first strobe (DR11).
    * - Beta multiplier core at L = 2 on 3.4 kohm
      - At the pair's L = 0.15 the gain spread 3.7 dB over corners, and at
        L = 0.5 the core current followed the supply (DR12).

@@ -4,9 +4,11 @@
 `timescale 1ns/1ps
 
 module kasgyr_ctrl #(
-    parameter int START_CYCLES  = 30,
+    // Start lets the head's common mode settle at ss_cold before hold
+    // opens, because a step still in progress there lands on x through Cc.
+    parameter int START_CYCLES  = 36,
     parameter int FAST_CYCLES   = 15,
-    parameter int SETTLE_CYCLES = 65,
+    parameter int SETTLE_CYCLES = 59,
     parameter int STEP_CYCLES   = 3
 ) (
     input  logic       clk,

@@ -26,8 +26,9 @@ XMG4  g     o1b   s3   s3   sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 p
 * 70 mV when fast settle raises the current. Its gate area is kept small,
 * because the charge that d3 gives up at the end of fast settle lands on Cg:
 * at W = 20 L = 4 it stepped g by 7 mV and left 4 mV at o1 for the search.
-* The price is a lower output resistance: in fast settle the null lies 2 to
-* 3.5 mV from the normal one at o1, which the normal phase pulls back.
+* The price is a lower output resistance: in fast settle the null lies 1.2
+* to 2.9 mV from the normal one at o1 (1.4 to 3.1 mV on Cg), which the
+* normal phase pulls back.
 XMM3  d3    d3    vss  vss  sky130_fd_pr__nfet_01v8 W=5   L=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMM4  g     d3    vss  vss  sky130_fd_pr__nfet_01v8 W=5   L=1    ad=1.45 as=1.45 pd=10.58 ps=10.58
 
@@ -51,10 +52,15 @@ XMTR  vr    pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=52 L=2.5 ad=15.1 as=15
 XMMR  vr    vr    vss  vss  sky130_fd_pr__nfet_01v8 W=5   L=1    m=20 mult=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 2.5 uA lvt tail, g5 near 20 uS at tt
 XMT5  s5    pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=5.2 L=2.5 ad=1.51 as=1.51 pd=11.0 ps=11.0
-XMG5  d5    g     s5   s5   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMG6  xg    vr    s5   s5   sky130_fd_pr__pfet_01v8_lvt W=10 L=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XMM5  d5    d5    vss  vss  sky130_fd_pr__nfet_01v8 W=2   L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMM6  xg    d5    vss  vss  sky130_fd_pr__nfet_01v8 W=2   L=4    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cg is reset to vr, so T5/T6 must balance near vr with xg at x. An L = 1
+* pair on a W = 2 mirror, whose diode sat 0.27 V above x, balanced 6.5 mV
+* below vr (12 mV at ff_hot), a state error that the servo removed only at
+* its slow normal rate. The long pair and the wide mirror balance 1.0 to
+* 2.1 mV below it.
+XMG5  d5    g     s5   s5   sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMG6  xg    vr    s5   s5   sky130_fd_pr__pfet_01v8_lvt W=20 L=2 ad=5.8 as=5.8 pd=40.6 ps=40.6
+XMM5  d5    d5    vss  vss  sky130_fd_pr__nfet_01v8 W=16  L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMM6  xg    d5    vss  vss  sky130_fd_pr__nfet_01v8 W=16  L=4    ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * Damping resistor
 * 8.2 kohm, Q = 0.7 with the Rz path

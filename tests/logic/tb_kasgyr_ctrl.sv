@@ -12,9 +12,9 @@ module tb_kasgyr_ctrl;
     localparam real RDY_LIMIT_NS = 2600.0;
     localparam real FAST_GAP_NS  = 1000.0;
 
-    localparam int START  = 30;
+    localparam int START  = 36;
     localparam int FAST   = 15;
-    localparam int SETTLE = 65;
+    localparam int SETTLE = 59;
     localparam int STEP   = 3;
     localparam int BITS   = 5;
     localparam int SEARCH = START + FAST + SETTLE;
