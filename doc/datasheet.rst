@@ -138,17 +138,17 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
      - Time from pd's fall
      - Action
    * - Start
-     - 30
-     - 0.03 to 0.63 us
+     - 36
+     - 0.03 to 0.75 us
      - bias starts; iref filters bypassed; x held on hn; integrator reset
    * - Fast settle
      - 15
-     - 0.63 to 0.93 us
+     - 0.75 to 1.05 us
      - filter bypass opens one cycle before hold; integrator tail raised
        four times, with more damping resistance
    * - Settle
-     - 65
-     - 0.93 to 2.23 us
+     - 59
+     - 1.05 to 2.23 us
      - servo at its normal bandwidth
    * - Search
      - 15
