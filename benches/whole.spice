@@ -1,8 +1,9 @@
 * ---------------------------------------------------------------------------
 * whole.spice    macro with controller, head and host sources
 * ---------------------------------------------------------------------------
-* pd falls at 0.2 us with a 100 ps edge. clk runs at 50 MHz with 100 ps
-* edges through 50 ohm. The head is at 8 mA (code 12), and its 2 mV tone at
+* pd falls at 0.2 us with a 100 ps edge. clk has 100 ps edges through
+* 50 ohm, and its period is the parameter clock_period (20 ns, 50 MHz,
+* unless a row sets it). The head is at 8 mA (code 12), and its 2 mV tone at
 * 20 MHz starts when rdy rises. The meters in the head and iref lines let the
 * benches take their currents out of the supply power.
 .include benches/head.spice
@@ -10,10 +11,11 @@
 .include spice/kasgyr_logic.spice
 .include spice/kasgyr.spice
 .options num_threads=1
+.param clock_period=20n
 
 Vdd    vdd    0      {vdd}
 Vpd    pd     0      pwl(0 {vdd} 0.2u {vdd} 0.2001u 0)
-Vclk   clkin  0      pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
+Vclk   clkin  0      pulse(0 {vdd} 5n 0.1n 0.1n {clock_period/2-0.1n} {clock_period})
 Rclk   clkin  clk    50
 
 * Host reference and head code
