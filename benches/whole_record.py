@@ -9,23 +9,36 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure  # noqa: E402
 
 COLUMNS = ["out", "head", "pd", "rdy", "vdd", "supply", "ihead", "iref", "hold", "strobe", "first"]
+MODES = ("wakeup", "trim", "powerup")
 TONE_HZ = 20e6
+LEAD = 0.2e-6
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in ("wakeup", "trim"):
-        sys.exit("usage: whole_record.py wakeup|trim")
+    if len(sys.argv) != 2 or sys.argv[1] not in MODES:
+        sys.exit("usage: whole_record.py " + "|".join(MODES))
     try:
         columns = measure.read_columns(measure.run_file("record.txt"), COLUMNS)
+
+        # The powerup record is cut shortly before pd falls, because the
+        # supply ramp before it would lower the mean supply level.
+        if sys.argv[1] == "powerup":
+            columns = measure.from_release(columns, columns["vdd"][-1] / 2, LEAD)
+
         vdd = sum(columns["vdd"]) / len(columns["vdd"])
         if sys.argv[1] == "wakeup":
             figures = measure.wake_up(columns, vdd, TONE_HZ)
             figures["p_active_mw"] = measure.supply_power_mw(columns, 1e-6)
             figures["servo_residue_mv"] = abs(measure.servo_residue_mv(columns, vdd, TONE_HZ))
             figures["i_head_hold_ma"], figures["i_head_final_ma"] = measure.head_current_ma(columns, vdd)
-        else:
+        elif sys.argv[1] == "trim":
             figures = measure.trim_offsets(columns, vdd, TONE_HZ)
             figures["drift_mv"] = abs(measure.drift_after_ready_mv(columns, vdd, TONE_HZ))
+        else:
+            figures = measure.wake_up(columns, vdd, TONE_HZ)
+            figures.update(measure.trim_offsets(columns, vdd, TONE_HZ))
+            figures["servo_residue_mv"] = abs(measure.servo_residue_mv(columns, vdd, TONE_HZ))
+            figures["i_head_hold_ma"], figures["i_head_final_ma"] = measure.head_current_ma(columns, vdd)
     except measure.MeasureError as error:
         sys.exit(f"whole record: {error}")
     for name, value in figures.items():

@@ -251,6 +251,24 @@ def test_head_current_at_hold_release():
         measure.head_current_ma(columns, 1.8)
 
 
+def test_from_release_cuts_before_the_fall():
+    columns = record()
+    cut = measure.from_release(columns, 0.9, 0.1e-6)
+    assert cut["time"][0] == pytest.approx(0.1e-6, abs=1e-12)
+    assert set(cut) == set(columns)
+    assert all(len(values) == len(cut["time"]) for values in cut.values())
+    assert measure.wake_up(cut, 1.8, 20e6) == pytest.approx(measure.wake_up(columns, 1.8, 20e6))
+
+
+def test_from_release_refuses_missing_fall_and_short_lead():
+    columns = record()
+    with pytest.raises(measure.MeasureError):
+        measure.from_release(columns, 0.9, 0.3e-6)
+    columns["pd"] = [1.8] * len(columns["pd"])
+    with pytest.raises(measure.MeasureError):
+        measure.from_release(columns, 0.9, 0.1e-6)
+
+
 def test_run_file_reads_the_run_folder(tmp_path, monkeypatch):
     (tmp_path / "record.txt").write_text("0 1\n")
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
