@@ -5,8 +5,10 @@ kasgyr powerup bench: supply ramp in power-down, then wake-up and trim
 * The supply ramps from 0 to {vdd} over 2 us while the host holds pd high
 * and runs clk, and pd falls at 4 us. The host's pd, clk, head code and
 * iref are at their full levels from the start, as from a host whose own
-* supply is already up. The record runs 10 us past the release, as long as
-* the trim bench's, so that its offset is read as there.
+* supply is already up. The ramp is kept short for CI time. A copy of this
+* deck with a 10 us ramp and pd falling at 12 us gave the same wake-up time
+* and trimmed offset at tt. The record runs 10 us past the release, like the
+* trim bench's, so that the offset is read after the same settling.
 .include benches/head.spice
 .include spice/kasgyr_core.spice
 .include spice/kasgyr_logic.spice

@@ -597,3 +597,26 @@ extraction is one flat subcircuit whose inner nets carry names such as
 xpair_src in place of xpair.src. The bench now probes the extracted names.
 It therefore runs only on the extracted core, and ``signoff sim`` with
 ``--schematic`` fails on those lines.
+
+41. Supply ramp with pd low
+===========================
+
+The controller is reset by pd alone, so pd must be high while the supply
+ramps. A scratch copy of the powerup bench with pd held low through the
+2 us ramp and after it (``signoff sim`` at tt from a scratch configuration
+that adds the deck, record to 14 us) showed what follows when that step is
+missed. With no edge on pd the registers were never reset, and in Icarus
+they stayed unknown to the end of the record. The co-simulation passed them
+to the analog blocks as low levels, so hold, byp, fast, strobe, half, rdy
+and the DAC lines stayed low throughout. rdy never rose and no search ran.
+The iref filters were never bypassed and x was never held on hn, so the
+head current had reached only 3.9 mA at 14 us and was still rising, and the
+output sat at -293 mV, at the end of the DAC's span. In silicon the registers would instead start in
+whatever state the ramp leaves them. A count that starts past the last
+phase would raise rdy at once, with an untrimmed DAC code and the clock
+gated off, which the co-simulation cannot show.
+
+With pd high through the ramp the powerup bench gives a wake-up of
+2.566 us at tt and 2.565 us at ss_cold from pd's fall, with trimmed
+offsets of 0.49 and 0.66 mV. The wakeup bench, with no ramp, gives the
+same 2.566 us at tt.
