@@ -56,7 +56,7 @@ The macro has the following pins.
      - power-down, high is off; its fall starts the wake-up
    * - clk
      - digital in
-     - 50 MHz controller clock
+     - controller clock, 43.5 to 52.6 MHz, 50 MHz nominal
    * - rdy
      - digital out
      - high once the wake-up and trim are done
@@ -80,7 +80,7 @@ The figures of section 4 hold under the conditions below.
    * - Output load
      - 0.5 pF on each output
    * - Controller clock
-     - CLOCK_RANGE
+     - 43.5 to 52.6 MHz (section 5), 50 MHz in the figures of section 4
    * - Locked corners
      - tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C, high R and C),
        ss_hot (1.62 V, 85 C, high R and C), ff_hot (1.98 V, 85 C, low R and C)
@@ -127,7 +127,7 @@ rejection"). The specification sets no limit on it.
 5. Wake-up and trim
 ===================
 
-The controller counts cycles of the 50 MHz clock from the synchronised fall
+The controller counts cycles of its clock from the synchronised fall
 of pd. Its clock is gated off while pd is high and after rdy rises.
 
 .. list-table::
@@ -135,7 +135,7 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
 
    * - Phase
      - Cycles
-     - Time from pd's fall
+     - Time from pd's fall at 50 MHz
      - Action
    * - Start
      - 36
@@ -170,9 +170,30 @@ the last 20 MHz period whose output amplitude is more than 1 dB from its
 final value, and the end of the last period whose mean is more than 5 mV
 from its final value.
 
-CLOCK_TEXT
+The clock may run from 43.5 to 52.6 MHz. The wake-up is a count of about
+128 cycles, so at the slow end it approaches 3 us, and the rows
+wakeup_clock_slow (43.5 MHz, tt and ss_hot) and wakeup_clock_fast
+(52.6 MHz, ss_cold) hold it there in the sign-off run, at @WCS@ and @WCF@ us.
+At the fast end the servo has the least time to settle before the first
+strobe, and the trim stores what is left of its error. The row
+offset_clock_fast holds the trimmed offset at 52.6 MHz at ss_cold and
+ss_hot, without mismatch (@OCF@ mV at most). The two ends were found by
+wakeup and trim runs at 42.6 to 62.5 MHz made before T5/T6 were resized
+(design notes, "Servo residue at the slow corners"). At 42.6 MHz the
+wake-up took 3.016 us at tt. At 55.6 MHz the trimmed offset at ss_cold
+was 20.8 mV without mismatch. The resize lowered the servo's error at the
+first strobe, and the fast end has not been searched again since.
 
-POWERUP_TEXT
+The controller is reset by pd alone, so pd must be high while vdd ramps
+and must fall only once vdd is within its range. The powerup bench ramps
+vdd from 0 in 2 us with pd high, clk running and iref and imr[3:0] at their
+levels, and releases pd 2 us after the ramp. Its wake-up from pd's fall
+(row wakeup_powerup) is @WPU@ us at tt in the sign-off run, the same as
+with no ramp. If pd is low while vdd ramps, the controller is never reset.
+In co-simulation rdy then never rises and the output stays at an end of
+the DAC's span (design notes, "Supply ramp with pd low"). In silicon the
+registers would start in an arbitrary state, and rdy could rise at once
+with an untrimmed code.
 
 The trimmed offset's spread over mismatch is taken from a longer run than
 the sign-off's five seeds a corner, at the two corners with the largest
