@@ -133,8 +133,8 @@ def front_end():
     integrator = modelfit.ratio(columns["g"], columns["o1"])
     fit["kint"], fit["r0"], fit["tz"] = modelfit.integrator(
         frequencies, integrator, INTEGRATOR_DC_HZ, *INTEGRATOR_BAND_HZ)
-    fit["g5"] = abs(modelfit.at(frequencies,
-                                modelfit.ratio(columns["gyrator"], columns["g"]), FLAT_HZ))
+    fit["g5"], fit["fp5"] = modelfit.lagging_gain(
+        frequencies, modelfit.ratio(columns["gyrator"], columns["g"]), INTEGRATOR_BAND_HZ[0], FLAT_HZ)
 
     # The loop must be negative: current into x against x's own swing
     loop = modelfit.at(frequencies, modelfit.ratio(columns["gyrator"], drive), INTEGRATOR_DC_HZ)
@@ -175,7 +175,7 @@ def response(name, text):
 
 
 def model_card(fit):
-    names = ["cc", "cx", "rb", "a1", "fp1", "kint", "r0", "tz", "g5", "a2", "fp2",
+    names = ["cc", "cx", "rb", "a1", "fp1", "kint", "r0", "tz", "g5", "fp5", "a2", "fp2",
              "en", "ib", "ig", "vos", "vcm"]
     return (".model kasgyr_fit kasgyr_read\n"
             + "".join(f"+ {name:5s}= {fit[name]:.6e}\n" for name in names))
@@ -212,6 +212,7 @@ def main():
     print(f"integrator_dc_gain = {fit['kint'] * fit['r0']:.4g}")
     print(f"tz_ns = {fit['tz'] * 1e9:.4g}")
     print(f"g5_us = {fit['g5'] * 1e6:.4g}")
+    print(f"fp5_mhz = {fit['fp5'] / 1e6:.4g}")
     print(f"l_mh = {inductance * 1e3:.4g}")
     print(f"en_amplifier_nv = {fit['en'] * 1e9:.4g}")
     print(f"ib_head_pa = {fit['ib'] * 1e12:.4g}")

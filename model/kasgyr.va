@@ -14,7 +14,7 @@
 module kasgyr_read(hp, hn, outp, outn);
     inout hp, hn, outp, outn;
     electrical hp, hn, outp, outn;
-    electrical x, o1, g, gc, o2;
+    electrical x, o1, g, gc, g5lag, o2;
     electrical unit_en, unit_rb, unit_ib, unit_ig;
 
     // Input network
@@ -31,6 +31,7 @@ module kasgyr_read(hp, hn, outp, outn);
     parameter real r0   = 16e-6   from (0:inf);     // output resistance at g, times Cg (s)
     parameter real tz   = 50e-9   from (0:inf);     // damping zero Rz Cg (s)
     parameter real g5   = 20e-6   from (0:inf);     // transconductor into x (S)
+    parameter real fp5  = 10e6    from (0:inf);     // its pole, mirror diode d5 (Hz)
 
     // Second stage
     parameter real a2   = 4.0     from (0:inf);     // gain g2 R2
@@ -72,7 +73,8 @@ module kasgyr_read(hp, hn, outp, outn);
         // inductance L = 1 / (a1 kint g5) in parallel with rb.
         I(g)  <+ V(g) / r0 + V(g, gc) / tz - kint * V(o1);
         I(gc) <+ ddt(V(gc)) - V(g, gc) / tz;
-        I(x, hn) <+ g5 * V(g) + ig * V(unit_ig);
+        I(g5lag) <+ V(g5lag) - V(g) + ddt(V(g5lag)) / (`M_TWO_PI * fp5);
+        I(x, hn) <+ g5 * V(g5lag) + ig * V(unit_ig);
 
         // Second stage
         I(o2) <+ V(o2) + ddt(V(o2)) / (`M_TWO_PI * fp2);

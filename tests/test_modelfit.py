@@ -168,3 +168,16 @@ def test_spot_value():
 def test_spot_value_garbled(text):
     with pytest.raises(MeasureError):
         modelfit.spot_value(text)
+
+
+def test_lagging_gain():
+    response = [21e-6 / (1 + 1j * f / 8e6) for f in FREQUENCIES]
+    gain, pole = modelfit.lagging_gain(FREQUENCIES, response, 1e5, 1e6)
+    assert gain == pytest.approx(21e-6, rel=1e-3)
+    assert pole == pytest.approx(8e6, rel=0.01)
+
+
+def test_leading_response_fails():
+    response = [21e-6 * (1 + 1j * f / 8e6) for f in FREQUENCIES]
+    with pytest.raises(MeasureError):
+        modelfit.lagging_gain(FREQUENCIES, response, 1e5, 1e6)

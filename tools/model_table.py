@@ -31,6 +31,7 @@ PARAMETERS = [
     ("integrator_dc_gain", "Integrator DC gain",                     "{:.1f}"),
     ("tz_ns",              "Damping zero Rz Cg (ns)",                "{:.1f}"),
     ("g5_us",              "g5 (uS)",                                "{:.2f}"),
+    ("fp5_mhz",            "Transconductor pole (MHz)",              "{:.1f}"),
     ("l_mh",               "Inductance 1/(A1 g5 g3/Cg) (mH)",        "{:.3f}"),
     ("en_amplifier_nv",    "Amplifier noise at x (nV/rtHz)",         "{:.3f}"),
     ("ib_head_pa",         "Head bias noise current (pA/rtHz)",      "{:.1f}"),

@@ -93,6 +93,21 @@ def gain_and_pole(frequencies, response, reference_hz):
     return 10 ** (gain_db / 20), high
 
 
+def lagging_gain(frequencies, response, low_hz, phase_hz):
+    """Gain and pole of a transfer that lags as a single pole.
+
+    The gain is the magnitude at low_hz, and the pole comes from the phase
+    lag at phase_hz. A response that leads there has no such pole.
+    """
+    gain = abs(at(frequencies, response, low_hz))
+    value = at(frequencies, response, phase_hz)
+    lag = -math.atan2(value.imag, value.real)
+    if not 0 < lag < math.pi / 2:
+        raise MeasureError(f"phase lag {math.degrees(lag):.3g} deg at {phase_hz:g} Hz "
+                           "is not a single pole's")
+    return gain, phase_hz / math.tan(lag)
+
+
 def integrator(frequencies, impedance, dc_hz, low_hz, high_hz):
     """Fit kint, r0 and tz of a gm-C integrator from its transfer v(g)/v(in).
 
