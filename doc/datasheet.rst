@@ -173,22 +173,22 @@ from its final value.
 The clock may run from 43.5 to 52.6 MHz. The wake-up is a count of about
 128 cycles, so at the slow end it approaches 3 us, and the rows
 wakeup_clock_slow (43.5 MHz, tt and ss_hot) and wakeup_clock_fast
-(52.6 MHz, ss_cold) hold it there in the sign-off run, at @WCS@ and @WCF@ us.
-At the fast end the servo has the least time to settle before the first
+(52.6 MHz, ss_cold) hold it there in the sign-off run, at 2.955 us (tt
+and ss_hot) and 2.450 us. At the fast end the servo has the least time to settle before the first
 strobe, and the trim stores what is left of its error. The row
 offset_clock_fast holds the trimmed offset at 52.6 MHz at ss_cold and
-ss_hot, without mismatch (@OCF@ mV at most). The two ends were found by
+ss_hot, without mismatch (0.35 mV at most). The two ends were found by
 wakeup and trim runs at 42.6 to 62.5 MHz made before T5/T6 were resized
-(design notes, "Servo residue at the slow corners"). At 42.6 MHz the
-wake-up took 3.016 us at tt. At 55.6 MHz the trimmed offset at ss_cold
-was 20.8 mV without mismatch. The resize lowered the servo's error at the
-first strobe, and the fast end has not been searched again since.
+(design notes, "Clock range of the wake-up"). At 42.6 MHz the wake-up took
+3.016 us at tt. At 55.6 MHz the trimmed offset at ss_cold was 20.8 mV
+without mismatch. The resize lowered the servo's error at the first
+strobe, and the fast end has not been searched again since.
 
 The controller is reset by pd alone, so pd must be high while vdd ramps
 and must fall only once vdd is within its range. The powerup bench ramps
 vdd from 0 in 2 us with pd high, clk running and iref and imr[3:0] at their
 levels, and releases pd 2 us after the ramp. Its wake-up from pd's fall
-(row wakeup_powerup) is @WPU@ us at tt in the sign-off run, the same as
+(row wakeup_powerup) is 2.566 us at tt in the sign-off run, the same as
 with no ramp. If pd is low while vdd ramps, the controller is never reset.
 In co-simulation rdy then never rises and the output stays at an end of
 the DAC's span (design notes, "Supply ramp with pd low"). In silicon the
@@ -197,7 +197,10 @@ with an untrimmed code.
 
 The trimmed offset's spread over mismatch is taken from a longer run than
 the sign-off's five seeds a corner, at the two corners with the largest
-DAC step and the smallest span.
+DAC step and the smallest span. That run was made before T5/T6 were
+resized and the Start phase lengthened (design notes, "Servo residue at
+the slow corners"), and has not been repeated since. The sign-off run's
+own seeds, on the current design, are in section 4.
 
 .. include:: mismatch.rst
 
@@ -302,7 +305,7 @@ The circuit has six analog blocks and one controller.
 ===============
 
 The core (kasgyr_core: input pair, gyrator and Cc) is drawn by
-layout/kasgyr_core.py with gdstk and measures 381 by 346 um. Its transistors
+layout/kasgyr_core.py with gdstk and measures 387 by 346 um. Its transistors
 stand in two rows on either side of a routing channel, the pfets above it
 and the nfets, poly resistors and Cg below. Each net has one met4 track in
 the channel, and met3 verticals join every group's met2 bands and gate
@@ -356,7 +359,8 @@ holds it to the kit's KLayout and Magic DRC decks, LVS against its
 schematics, a capacitance extraction, and the phase margin of its gyrator
 loop in bench fixtures (benches/core_gyrator.spice). The table below gives
 the figures of ``signoff run signoff/kasgyr_core.toml`` in the CI run of
-section 11, whose verdict was SIGNOFF PASS.
+section 11, whose verdict was SIGNOFF PASS. The core measures
+133,700 um2 in that run.
 
 .. list-table::
    :header-rows: 1
@@ -368,9 +372,9 @@ section 11, whose verdict was SIGNOFF PASS.
    * - LVS
      - match
    * - Extraction
-     - 8.41 pF of wiring capacitance, 1.36 pF of it between x and hp
+     - 8.46 pF of wiring capacitance, 1.36 pF of it between x and hp
    * - Gyrator loop phase margin (at least 45 degrees)
-     - 72.3 (tt), 69.3 (ss_cold), 72.8 (ss_hot), 103.4 (ff_hot) degrees
+     - 70.4 (tt), 67.6 (ss_cold), 70.8 (ss_hot), 101.3 (ff_hot) degrees
    * - Planted fault (tap contacts left out)
      - caught by LVS
 
@@ -381,4 +385,31 @@ simulated from their schematics.
 11. Verification status
 =======================
 
-STATUS_TEXT
+The figures of sections 4, 8 and 10 that name the sign-off run come from
+``signoff run signoff/kasgyr.toml`` and ``signoff run
+signoff/kasgyr_core.toml`` in ``make test``, as CI ran it on a clean clone
+with an empty HOME (@CI_TIME@ s on 8 cores). Both configurations gave
+SIGNOFF PASS. Every row of the specification is built and met at the
+locked corners, and signoff/pending lists nothing. The tables that name
+``make crossings``, ``make user-figures``, ``make eye`` and ``make
+mismatch`` come from those targets, run outside CI on the same design.
+
+The sign-off run plants four faults, each in a copy of the project, and
+each is caught: the core's tap contacts left out (LVS of the core), the
+gyrator's Rb drawn a decade long (row gyrator_pm), its Rz drawn a decade
+long (the model's low corner, row model_low_corner) and the SAR's decision
+inverted (the controller's testbench).
+
+The controller's testbench and reset test run in Icarus, and its layout
+comes from OpenROAD's stock flow with a 5% derate. Noise is an estimate
+from .noise, which ngspice's clocked circuits do not change. The
+power-down current adds the controller's leakage as an estimate from the
+kit's ff_100C_1v95 Liberty, because the controller runs in Icarus. For the
+same reason the active power holds the controller's output buffers but not
+its registers, whose clock is gated off after rdy.
+
+Two figures have no limit in the specification and are weak. The supply
+rejection is 23 to 28 dB (section 4), and NRZ data with long runs of equal
+bits closes the eye by half at 100 Mb/s (section 8). The clock range's
+fast end was found before the last change to T5/T6 and has not been
+searched again (section 5).

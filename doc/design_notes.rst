@@ -711,3 +711,70 @@ With pd high through the ramp the powerup bench gives a wake-up of
 2.566 us at tt and 2.565 us at ss_cold from pd's fall, with trimmed
 offsets of 0.49 and 0.66 mV. The wakeup bench, with no ramp, gives the
 same 2.566 us at tt.
+
+45. Clock range of the wake-up
+==============================
+
+The ends of the clock range were found with ``signoff sim`` of the wakeup
+and trim benches, with the rows' clock_period parameter, on the design
+before note 41 changed T5/T6 and the Start count. The table below gives
+those runs. The output DC is the wakeup bench's at 6 us without mismatch,
+and the trim column gives the range of the trimmed offset over five seeds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - Corner
+     - Wake-up (us)
+     - Servo error (mV)
+     - Output DC (mV)
+     - Trim, 5 seeds (mV)
+   * - 62.5 MHz
+     - ss_cold, ss_hot
+     - 2.373, 2.342
+     - 18.7, 21.8
+     - -20.7, -22.3
+     -
+   * - 55.6 MHz
+     - ss_cold
+     - 2.502
+     - 17.5
+     - -20.8
+     - 6.6 to 18.8
+   * - 55.6 MHz
+     - ss_hot
+     - 2.351
+     - 11.3
+     - 0.60
+     - 1.1 to 15.8
+   * - 52.6 MHz
+     - ss_cold
+     - 2.441
+     - 10.7
+     - 0.73
+     - 2.2 to 14.8
+   * - 52.6 MHz
+     - ss_hot
+     - 2.441
+     - 5.7
+     - 0.60
+     - 1.1 to 11.9
+   * - 43.5 MHz
+     - all four
+     - 2.955 to 2.956
+     - 0.29 to 0.68
+     - 0.54 to 1.32
+     - 2.2 to 10.6 (ss_cold)
+   * - 42.6 MHz
+     - tt
+     - 3.016
+     - 0.30
+     - 0.54
+     -
+
+The wake-up is a count of about 128 cycles, so 43.5 MHz is the slowest
+clock that meets 3 us. At 55.6 MHz the servo's error at the first strobe
+left the trimmed output 20.8 mV off at ss_cold without mismatch, so
+52.6 MHz is the fastest clock kept. After note 41 the rows at both ends
+pass in the sign-off run, and the fast end was not searched again.

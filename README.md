@@ -38,21 +38,22 @@ offset with a current DAC and a StrongARM comparator.
 ## Results
 
 The figures below come from the sign-off run that `make test` made on a
-clean clone with an empty HOME, at the specification's corners tt (1.8 V,
-27 C), ss_cold (1.62 V, -20 C), ss_hot (1.62 V, 85 C) and ff_hot (1.98 V,
-85 C), with five mismatch seeds for the offset rows and ten for CMRR. The
-drawn core (input pair, gyrator and Cc) is simulated from its extraction in
-every bench that holds it, and the other blocks from their schematics, as
-the Netlist column says. That CI run took 1193 s on 8 cores. The main
-configuration's verdict was SIGNOFF OPEN, so the design is not signed off.
-Rows not yet met stand in [signoff/pending](signoff/pending) with their
-reasons. gain_ff_low_supply, gain_ss_high_supply, trim_drift and
-servo_residue are rows of the project's own configuration, for cases of the
-design review.
+clean clone with an empty HOME (@CI_TIME@ s on 8 cores), at the
+specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
+(1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with five mismatch seeds for the
+offset rows and ten for CMRR. The drawn core (input pair, gyrator and Cc)
+is simulated from its extraction in every bench that holds it, and the
+other blocks from their schematics, as the Netlist column says. The model
+rows come from the Verilog-A model, fitted at each corner to block benches
+of those netlists. The main configuration's verdict was SIGNOFF PASS, and
+signoff/pending lists nothing. The rows from gain_ff_low_supply on are the
+project's own, for cases of the design review, the model's low corner
+against the specification's limit, the clock range and the power-up
+sequence.
 
 The core's own configuration, signoff/kasgyr_core.toml, gave SIGNOFF PASS in
 the same run: no DRC error in KLayout's or Magic's deck, an LVS match, and
-its gyrator loop's phase margin in bench fixtures at least 69.3 degrees
+its gyrator loop's phase margin in bench fixtures at least 67.6 degrees
 over the four corners.
 
 <!-- results begin: written by tools/results.py -->
@@ -60,33 +61,38 @@ Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and sampl
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gain | ≥ 24.0 and ≤ 28.0 dB | 26.44 dB | tt | extracted kasgyr_core, other blocks schematic | met |
-| f_low | ≤ 1.0 MHz | 0.5998 MHz | ff_hot | extracted kasgyr_core, other blocks schematic | met |
-| f_high | ≥ 120.0 MHz | 166.8 MHz | ss_hot | extracted kasgyr_core, other blocks schematic | met |
-| noise | ≤ 3.0 nV/rtHz | 2.382 nV/rtHz | ss_hot | extracted kasgyr_core, other blocks schematic | met |
-| headroom_10ma | ≤ 0.5 dB | 0.2576 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| gain | ≥ 24.0 and ≤ 28.0 dB | 25.57 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| f_low | ≤ 1.0 MHz | 0.5968 MHz | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| f_high | ≥ 120.0 MHz | 167.2 MHz | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| noise | ≤ 3.0 nV/rtHz | 2.391 nV/rtHz | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| headroom_10ma | ≤ 0.5 dB | 0.2573 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
 | dac_span | ≥ 240.0 mV | 269.9 mV | ff_hot | schematic | met |
-| function_typical | ≥ 24.0 and ≤ 28.0 dB | 26.69 dB | tt | extracted kasgyr_core, other blocks schematic | met |
-| function | ≥ 24.0 and ≤ 28.0 dB | 26.69 dB | tt | extracted kasgyr_core, other blocks schematic | met |
-| wakeup | ≤ 3.0 us | 2.566 us | tt | extracted kasgyr_core, other blocks schematic | met |
+| function_typical | ≥ 24.0 and ≤ 28.0 dB | 26.67 dB | tt | extracted kasgyr_core, other blocks schematic | met |
+| function | ≥ 24.0 and ≤ 28.0 dB | 26.67 dB | tt | extracted kasgyr_core, other blocks schematic | met |
+| wakeup | ≤ 3.0 us | 2.566 us | ss_hot | extracted kasgyr_core, other blocks schematic | met |
 | power | ≤ 11.0 mW | 8.802 mW | tt | extracted kasgyr_core, other blocks schematic | met |
-| offset | ≤ 20.0 mV | 11.67 mV | ff_hot sample 4 | extracted kasgyr_core, other blocks schematic | met |
-| offset_raw | printed | 50.5 mV | ss_cold sample 1 | extracted kasgyr_core, other blocks schematic | stretch |
-| gyrator_pm | ≥ 45.0 deg | 69.78 deg | tt | extracted kasgyr_core, other blocks schematic | met |
+| offset | ≤ 20.0 mV | 10.95 mV | ss_hot sample 1 | extracted kasgyr_core, other blocks schematic | met |
+| offset_raw | printed | 51.48 mV | ss_hot sample 1 | extracted kasgyr_core, other blocks schematic | stretch |
+| gyrator_pm | ≥ 45.0 deg | 67.25 deg | ff_hot | extracted kasgyr_core, other blocks schematic | met |
 | cmloop_pm | ≥ 45.0 deg | 80.42 deg | ss_cold | schematic | met |
-| startup | ≤ 1.0 us | 0.2577 us | ss_hot | extracted kasgyr_core, other blocks schematic | met |
-| cmrr | ≥ 40.0 dB | 43.2 dB | tt sample 8 | extracted kasgyr_core, other blocks schematic | stretch, met |
-| pd_current | ≤ 5.0 uA | 3.578 uA | ff_hot temp=85 | extracted kasgyr_core, other blocks schematic | stretch, met |
-| model_f_low | ≤ 15.0 % | not measured |  |  | open |
+| startup | ≤ 1.0 us | 0.2604 us | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| cmrr | ≥ 40.0 dB | 41.79 dB | tt sample 8 | extracted kasgyr_core, other blocks schematic | stretch, met |
+| pd_current | ≤ 5.0 uA | 3.597 uA | ff_hot temp=85 | extracted kasgyr_core, other blocks schematic | stretch, met |
+| model_f_low | ≤ 15.0 % | 1.038 % | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
 | logic_bench | ≤ 0 | 0 | tt | configured | met |
 | logic_reset | ≤ 0 | 0 | tt | configured | met |
-| flow_setup | ≥ 0.0 ns | 6.938 ns | tt | configured | met |
-| flow_hold | ≥ 0.0 ns | 0.143 ns | tt | configured | met |
+| flow_setup | ≥ 0.0 ns | 7.576 ns | tt | configured | met |
+| flow_hold | ≥ 0.0 ns | 0.136 ns | tt | configured | met |
 | flow_route | ≤ 0 | 0 | tt | configured | met |
-| gain_ff_low_supply | ≥ 24.0 and ≤ 28.0 dB | 24.97 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
-| gain_ss_high_supply | ≥ 24.0 and ≤ 28.0 dB | 27.2 dB | ss_cold vdd=1.98 | extracted kasgyr_core, other blocks schematic | met |
-| trim_drift | ≤ 2.0 mV | 0.383 mV | ff_hot | extracted kasgyr_core, other blocks schematic | met |
-| servo_residue | ≤ 1.0 mV | 5.81 mV | ss_cold | extracted kasgyr_core, other blocks schematic | missed |
+| gain_ff_low_supply | ≥ 24.0 and ≤ 28.0 dB | 24.96 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
+| gain_ss_high_supply | ≥ 24.0 and ≤ 28.0 dB | 27.19 dB | ss_cold vdd=1.98 | extracted kasgyr_core, other blocks schematic | met |
+| trim_drift | ≤ 2.0 mV | 0.5638 mV | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| servo_residue | ≤ 1.0 mV | 0.7329 mV | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| model_low_corner | ≤ 1.0 MHz | 0.603 MHz | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
+| wakeup_clock_slow | ≤ 3.0 us | 2.955 us | tt clock_period=2.3e-08 | extracted kasgyr_core, other blocks schematic | met |
+| wakeup_clock_fast | ≤ 3.0 us | 2.45 us | ss_cold clock_period=1.9e-08 | extracted kasgyr_core, other blocks schematic | met |
+| offset_clock_fast | ≤ 20.0 mV | 0.35 mV | ss_cold clock_period=1.9e-08 | extracted kasgyr_core, other blocks schematic | met |
+| wakeup_powerup | ≤ 3.0 us | 2.566 us | tt | extracted kasgyr_core, other blocks schematic | met |
 <!-- results end -->
 
 ## Tools
