@@ -11,7 +11,7 @@ import measure  # noqa: E402
 COLUMNS = ["out", "head", "pd", "rdy", "vdd", "supply", "ihead", "iref", "hold", "strobe", "first"]
 MODES = ("wakeup", "trim", "powerup")
 TONE_HZ = 20e6
-LEAD = 0.2e-6
+MARGIN = 0.2e-6
 
 
 def main():
@@ -23,7 +23,7 @@ def main():
         # The powerup record is cut shortly before pd falls, because the
         # supply ramp before it would lower the mean supply level.
         if sys.argv[1] == "powerup":
-            columns = measure.from_release(columns, columns["vdd"][-1] / 2, LEAD)
+            columns = measure.from_release(columns, columns["vdd"][-1] / 2, MARGIN)
 
         vdd = sum(columns["vdd"]) / len(columns["vdd"])
         if sys.argv[1] == "wakeup":

@@ -260,7 +260,7 @@ def test_from_release_cuts_before_the_fall():
     assert measure.wake_up(cut, 1.8, 20e6) == pytest.approx(measure.wake_up(columns, 1.8, 20e6))
 
 
-def test_from_release_refuses_missing_fall_and_short_lead():
+def test_from_release_refuses_missing_fall_and_short_margin():
     columns = record()
     with pytest.raises(measure.MeasureError):
         measure.from_release(columns, 0.9, 0.3e-6)

@@ -294,8 +294,8 @@ def wake_up(columns, vdd, tone_hz, settle_mv=5.0, band_db=1.0):
     }
 
 
-def from_release(columns, level, lead):
-    """The record from lead seconds before pd's first fall through level.
+def from_release(columns, level, margin):
+    """The record from margin seconds before pd's first fall through level.
 
     A record that starts with a supply ramp is cut here, so that the wake-up
     and trim measures see only the part after the supply has settled.
@@ -304,9 +304,9 @@ def from_release(columns, level, lead):
     released = edge(times, columns["pd"], level, rising=False)
     if released is None:
         raise MeasureError("pd never falls")
-    start = released - lead
+    start = released - margin
     if start < times[0]:
-        raise MeasureError("pd falls too early to keep the lead before it")
+        raise MeasureError("pd falls too early to keep the margin before it")
     first = next(i for i, t in enumerate(times) if t >= start)
     return {name: values[first:] for name, values in columns.items()}
 
