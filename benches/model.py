@@ -153,12 +153,11 @@ def front_end():
     fit["ib"] = math.sqrt(sum(head_bias)) / abs(transfer)
 
     # Offset and level before trim
-    for name in ("out_diff_mv", "out_cm_v", "o1_diff_mv"):
+    for name in ("out_diff_mv", "out_cm_v"):
         if name not in op:
             raise MeasureError(f"front: {name} not printed")
     fit["vos"] = op["out_diff_mv"] / 1e3
     fit["vcm"] = op["out_cm_v"]
-    fit["o1_offset"] = op["o1_diff_mv"] / 1e3
     return fit
 
 
