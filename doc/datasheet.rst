@@ -388,7 +388,7 @@ simulated from their schematics.
 The figures of sections 4, 8 and 10 that name the sign-off run come from
 ``signoff run signoff/kasgyr.toml`` and ``signoff run
 signoff/kasgyr_core.toml`` in ``make test``, as CI ran it on a clean clone
-with an empty HOME (@CI_TIME@ s on 8 cores). Both configurations gave
+with an empty HOME on 8 cores. Both configurations gave
 SIGNOFF PASS. Every row of the specification is built and met at the
 locked corners, and signoff/pending lists nothing. The tables that name
 ``make crossings``, ``make user-figures``, ``make eye`` and ``make
