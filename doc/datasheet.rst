@@ -256,7 +256,7 @@ tables below come from the model bench of the sign-off run.
 ``make eye`` runs the model fitted at each corner over one period of a
 PRBS-15 NRZ pattern at 100 and 200 Mb/s. Because the read path's low corner
 lies near 0.5 MHz, long runs of equal bits pull the baseline. The eye keeps
-34 to 46% of its ideal height at 100 Mb/s and 54 to 62% at 200 Mb/s, where
+31 to 47% of its ideal height at 100 Mb/s and 53 to 62% at 200 Mb/s, where
 the same runs of equal bits last half as long. A read channel that feeds
 NRZ data to this part needs a code with bounded runs, or baseline
 restoration of its own.
@@ -410,6 +410,6 @@ its registers, whose clock is gated off after rdy.
 
 Two figures have no limit in the specification and are weak. The supply
 rejection is 23 to 28 dB (section 4), and NRZ data with long runs of equal
-bits closes the eye by half at 100 Mb/s (section 8). The clock range's
+bits closes the eye by more than half at 100 Mb/s (section 8). The clock range's
 fast end was found before the last change to T5/T6 and has not been
 searched again (section 5).
