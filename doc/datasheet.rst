@@ -236,7 +236,8 @@ It holds the coupling capacitor Cc from hp to x, the capacitance Cx and the
 damping resistor Rb from x to hn, the first stage as a gain A1 with one
 pole, the gyrator as an integrator (g3/Cg with the damping zero Rz Cg and
 the output resistance at its node g) followed by the transconductance g5
-into x, and the second stage as a gain A2 with one pole. Seen from x the
+into x with the pole of its mirror diode, and the second stage as a gain A2
+with one pole. Seen from x the
 gyrator is an inductance L = 1/(A1 g5 g3/Cg). The noise sources are the
 amplifier's input noise at x, Rb's thermal noise, the gyrator's output
 noise into x and the head bias's noise across the head. The output offset

@@ -657,13 +657,21 @@ the transistors' at tt and 11% below at ss_cold (model bench). Part of that
 noise reaches hp and hn in common mode and turns differential at x, whose
 coupling capacitor has no twin on hn. The bench now takes the head bias
 devices' share of the noise at x itself, with x set free, and the model
-lands within 2% of the transistors at every corner.
+lands within 2.5% of the transistors at every corner.
 
 The integrator's output resistance was fitted but not declared in the
 model, and ngspice only warned that the card held an unknown parameter.
 The model now has it, and the model bench and tools/eye.py fail on that
 warning. The model's low corner moved from 1% to 2 to 3% above the
 transistors'.
+
+When T5/T6 grew to L = 2 on a W = 16, L = 4 mirror (note 41), the model's
+low corner error rose to 5.1% at tt and 6.7% at ss_rlow (sign-off run and
+make crossings on that design). The larger mirror puts a pole near 7 MHz
+at d5, and the transconductor lagged by 7.6 degrees at 1 MHz, which the
+model's real g5 left out. The model now holds that pole, fitted from the
+lag at 1 MHz, and the error is 0.4 to 1.0% at the four corners (model
+bench).
 
 The first eye runs gave eye heights that changed by a factor of two between
 two fits that differed by 0.2% in one parameter. Trapezoidal integration
