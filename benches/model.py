@@ -5,7 +5,6 @@
 import math
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -53,16 +52,7 @@ def deck_text(name, kit=True, prelude=""):
 
 def simulate(name, text, outputs):
     """Run one deck in the run folder and return its output files' text."""
-    folder = os.environ["SIGNOFF_DIR"]
-    with open(os.path.join(folder, name + ".sp"), "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, name + ".log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
-                                stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, name + ".log")) as log:
-        errors = [line for line in log if line.startswith("Error") or "unrecognized parameter" in line]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {errors[:1]}")
+    modelfit.run_ngspice(os.environ["SIGNOFF_DIR"], name, text)
     return {output: measure.run_file(output) for output in outputs}
 
 

@@ -181,3 +181,25 @@ def test_leading_response_fails():
     response = [21e-6 * (1 + 1j * f / 8e6) for f in FREQUENCIES]
     with pytest.raises(MeasureError):
         modelfit.lagging_gain(FREQUENCIES, response, 1e5, 1e6)
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs
+# ---------------------------------------------------------------------------
+def test_ngspice_run_writes_its_output(tmp_path):
+    deck = "divider\nV1 a 0 dc 1\nR1 a b 1k\nR2 b 0 1k\n.control\nop\nprint v(b)\n.endc\n.end\n"
+    modelfit.run_ngspice(str(tmp_path), "divider", deck)
+    assert "v(b) = 5.000000e-01" in (tmp_path / "divider.log").read_text()
+
+
+def test_ngspice_unknown_model_parameter_fails(tmp_path):
+    deck = ("card\n.model rmod r rsh=1 nosuchparameter=2\nV1 a 0 dc 1\nR1 a 0 rmod l=1u w=1u\n"
+            ".control\nop\n.endc\n.end\n")
+    with pytest.raises(MeasureError):
+        modelfit.run_ngspice(str(tmp_path), "card", deck)
+
+
+def test_ngspice_error_fails(tmp_path):
+    deck = "broken\nV1 a 0 dc 1\n.control\nop\nlet y = v(nosuchnode)\n.endc\n.end\n"
+    with pytest.raises(MeasureError):
+        modelfit.run_ngspice(str(tmp_path), "broken", deck)

@@ -15,11 +15,11 @@ import concurrent.futures
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import modelfit  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -184,15 +184,7 @@ def simulate(card, temperature, rate, bits, work):
               f"linearize v(outp) v(outn)",
               "wrdata eye.txt v(outp)-v(outn)",
               ".endc", ".end"]
-    with open(os.path.join(work, "eye.sp"), "w") as handle:
-        handle.write("\n".join(lines) + "\n")
-    with open(os.path.join(work, "eye.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", "eye.sp"], cwd=work, stdout=log,
-                                stderr=subprocess.STDOUT)
-    with open(os.path.join(work, "eye.log")) as log:
-        errors = [line for line in log if line.startswith("Error") or "unrecognized parameter" in line]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"eye run in {work} failed: {errors[:1]}")
+    modelfit.run_ngspice(work, "eye", "\n".join(lines) + "\n")
     times, values = [], []
     with open(os.path.join(work, "eye.txt")) as handle:
         for number, line in enumerate(handle, 1):

@@ -2,7 +2,9 @@
 # modelfit.py    read path model parameters from block responses
 # ---------------------------------------------------------------------------
 import math
+import os
 import re
+import subprocess
 
 from measure import MeasureError, corners_3db
 
@@ -183,3 +185,24 @@ def spot_value(text):
     if not value > 0:
         raise MeasureError(f"value {value!r} is not positive")
     return value
+
+
+# ---------------------------------------------------------------------------
+# ngspice runs
+# ---------------------------------------------------------------------------
+def run_ngspice(folder, name, text):
+    """Write name.sp into folder and run it there in batch mode.
+
+    An error line, or a model card parameter that the device does not know
+    (which ngspice only warns about), fails the run.
+    """
+    with open(os.path.join(folder, name + ".sp"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder,
+                                stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, name + ".log")) as log:
+        errors = [line.strip() for line in log
+                  if line.startswith("Error") or "unrecognized parameter" in line]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"{name} in {folder}: ngspice failed ({result.returncode}): {errors[:1]}")
