@@ -119,6 +119,11 @@ SLOTS = {("tail", "vdd"): 4, ("tail", "src"): 4, ("pair", "src"): 3, ("pair", "c
 
 PORTS = ["vdd", "vss", "hp", "hn", "o1a", "o1b", "pbias", "hold", "fast", "xg", "x"]
 
+# Groups whose gates are contacted at both ends of every finger. The pair's
+# gate resistance is a noise source at the input, and the cascodes share
+# its strip pattern.
+BOTH_ENDS = {"pair", "cascode_a1", "cascode_b", "cascode_a2"}
+
 # ---------------------------------------------------------------------------
 # Layers and rules
 # ---------------------------------------------------------------------------
@@ -138,6 +143,8 @@ MIDDLE  = 0.33     # shared region between two gates
 BAND    = 0.4      # least met2 band height, a via2 with its enclosures
 GAP     = 0.3      # met2 band spacing
 STRAP   = 0.33     # gate bar and its li and met1 straps
+ROWS    = 0.25     # between two strap rows on one side of a strip
+HEAD    = 0.27     # poly head of a finger contacted on its own
 TAP     = 0.29     # tap strip height
 PITCH   = 1.6      # vertical slot pitch in each row; row B is offset by half
 WIRE    = 0.5      # met3 vertical width
@@ -241,7 +248,7 @@ def finger_order(pattern, instances, fingers):
 class Strip:
     """One diffusion with its gates, in its own frame: diffusion from y = 0 to w."""
 
-    def __init__(self, kind, w, l, regions, gates):
+    def __init__(self, kind, w, l, regions, gates, both_ends=False):
         self.kind, self.w, self.l = kind, w, l
         self.regions, self.gates = regions, gates
         self.fingers = len(gates)
@@ -258,15 +265,32 @@ class Strip:
         zone = max(w, need)
         self.zone = (w / 2 - zone / 2, w / 2 + zone / 2)
         self.band = (zone - (len(self.nets) - 1) * GAP) / len(self.nets)
-        self.top_strap = snap(max(w + 0.4, self.zone[1] + 0.25))
-        top = self.top_strap + STRAP
-        self.top_tap = snap(top + 0.4)
-        if self.bottom_bar:
-            self.bottom_strap = snap(min(-0.4, self.zone[0] - 0.25) - STRAP)
-            bottom = self.bottom_strap
+
+        # Strap rows, nearest the diffusion first. With both ends contacted
+        # and two gate nets, the near row at each end reaches the other
+        # net's fingers through heads of their own, and the far row is the
+        # bar that its own net's fingers run through to.
+        if both_ends and self.bottom_bar:
+            top_rows = [(self.bottom_bar, "heads"), (self.top_bar, "bar")]
+            bottom_rows = [(self.top_bar, "heads"), (self.bottom_bar, "bar")]
+        elif both_ends:
+            top_rows = bottom_rows = [(self.top_bar, "bar")]
+        elif self.bottom_bar:
+            top_rows, bottom_rows = [(self.top_bar, "bar")], [(self.bottom_bar, "bar")]
         else:
-            self.bottom_strap = None
-            bottom = min(-0.13, self.zone[0])
+            top_rows, bottom_rows = [(self.top_bar, "bar")], []
+        self.rows = []
+        y = snap(max(w + 0.4, self.zone[1] + 0.25))
+        for net, kind in top_rows:
+            self.rows.append((net, kind, y))
+            y = snap(y + STRAP + ROWS)
+        top = y - ROWS
+        y = snap(min(-0.4, self.zone[0] - 0.25) - STRAP)
+        for net, kind in bottom_rows:
+            self.rows.append((net, kind, y))
+            y = snap(y - STRAP - ROWS)
+        bottom = y + STRAP + ROWS if bottom_rows else min(-0.13, self.zone[0])
+        self.top_tap = snap(top + 0.4)
         self.bottom_tap = snap(bottom - 0.4 - TAP)
         self.height = self.top_tap + TAP - self.bottom_tap
 
@@ -285,6 +309,13 @@ class Strip:
         bottom = self.zone[0] + k * (self.band + GAP)
         return bottom, bottom + self.band
 
+    def reach(self, gate):
+        """Lowest and highest y of a finger's poly."""
+        ends = [y for net, kind, y in self.rows if net == gate]
+        top = max([y + STRAP for y in ends if y > 0], default=self.w + 0.13)
+        bottom = min([y for y in ends if y < 0], default=-0.13)
+        return bottom, top
+
     def draw(self, canvas, x, y, left, right):
         """Draw with the diffusion's lower left at (x, y); bands and straps span left to right."""
         c, w, l = canvas, self.w, self.l
@@ -295,14 +326,10 @@ class Strip:
         c.box(implant, x - 0.125, y - 0.125, x + self.width + 0.125, y + w + 0.125)
         for i, gate in enumerate(self.gates):
             px = x + self.poly_x(i)
-            top = y + w + 0.13
-            bottom = y - 0.13
             if gate is None:
-                top = y + w + 0.53
-            elif gate == self.top_bar:
-                top = y + self.top_strap + STRAP
+                bottom, top = y - 0.13, y + w + 0.53
             else:
-                bottom = y + self.bottom_strap
+                bottom, top = (y + end for end in self.reach(gate))
             c.box("poly", px, bottom, px + l, top)
 
         # Dummy ties: gate to the outer region on li
@@ -336,30 +363,46 @@ class Strip:
             b0, b1 = self.band_y(net)
             c.box("met2", left, y + b0, right, y + b1)
 
-        # Gate bars
-        for net, strap in ((self.top_bar, self.top_strap), (self.bottom_bar, self.bottom_strap)):
-            if not net:
-                continue
+        # Gate straps: a bar across a net's fingers, or a head on each
+        # finger where the other net's fingers pass through the row
+        covers = {}
+        for net, kind, strap in self.rows:
             ends = [x + self.poly_x(i) for i, gate in enumerate(self.gates) if gate == net]
-            x0, x1 = ends[0], ends[-1] + l
-            if x1 - x0 < STRAP:
-                middle = (x0 + x1) / 2
-                x0, x1 = middle - STRAP / 2, middle + STRAP / 2
             s0, s1 = y + strap, y + strap + STRAP
-            c.box("poly", x0, s0, x1, s1)
-            c.licons(x0 + 0.05, s0 + 0.08, x1 - 0.05, s1 - 0.08)
-            c.box("npc", x0 - 0.05, s0 - 0.02, x1 + 0.05, s1 + 0.02)
+            if kind == "bar":
+                x0, x1 = ends[0], ends[-1] + l
+                if x1 - x0 < STRAP:
+                    middle = (x0 + x1) / 2
+                    x0, x1 = middle - STRAP / 2, middle + STRAP / 2
+                c.box("poly", x0, s0, x1, s1)
+                c.licons(x0 + 0.05, s0 + 0.08, x1 - 0.05, s1 - 0.08)
+                cover = (x0 - 0.05, s0 - 0.02, x1 + 0.05, s1 + 0.02)
+            else:
+                for px in ends:
+                    middle = px + l / 2
+                    c.box("poly", middle - HEAD / 2, s0, middle + HEAD / 2, s1)
+                    c.box("licon", middle - 0.085, s0 + 0.08, middle + 0.085, s1 - 0.08)
+                x0, x1 = ends[0] + l / 2 - HEAD / 2, ends[-1] + l / 2 + HEAD / 2
+                cover = (x0 - 0.05, s0 - 0.02, x1 + 0.05, s1 + 0.02)
             c.box("li", x0, s0, x1, s1)
             c.mcons(x0 + 0.03, s0 + 0.06, x1 - 0.03, s1 - 0.06)
             c.box("met1", left, s0, right, s1)
 
+            # Rows on one side share one npc, since two would sit closer
+            # than npc spacing
+            side = strap > 0
+            if side in covers:
+                old = covers[side]
+                cover = (min(old[0], cover[0]), min(old[1], cover[1]),
+                         max(old[2], cover[2]), max(old[3], cover[3]))
+            covers[side] = cover
+        for cover in covers.values():
+            c.box("npc", *cover)
+
     def pins(self):
         """(net, kind, y0, y1) in the strip's frame: met2 bands, met1 gate straps."""
         found = [(net, "band", *self.band_y(net)) for net in self.nets]
-        if self.top_bar:
-            found.append((self.top_bar, "strap", self.top_strap, self.top_strap + STRAP))
-        if self.bottom_bar:
-            found.append((self.bottom_bar, "strap", self.bottom_strap, self.bottom_strap + STRAP))
+        found += [(net, "strap", strap, strap + STRAP) for net, kind, strap in self.rows]
         return found
 
 
@@ -480,7 +523,8 @@ class Group:
                 (kind,), ((w, l),) = kinds, sizes
                 if any(DEVICES[name][4] != body for name in instances):
                     raise ValueError(f"group {self.name} has its well on {body}, unlike {instances}")
-                self.strips.append(Strip(kind, w, l, *finger_order(pattern, instances, fingers)))
+                self.strips.append(Strip(kind, w, l, *finger_order(pattern, instances, fingers),
+                                         both_ends=self.name in BOTH_ENDS))
             natural = max(strip.width for strip in self.strips) + 1.0
             self.height = sum(strip.height - TAP for strip in self.strips) + TAP
         elif well == "res":
