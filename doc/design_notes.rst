@@ -786,3 +786,55 @@ clock that meets 3 us. At 55.6 MHz the servo's error at the first strobe
 left the trimmed output 20.8 mV off at ss_cold without mismatch, so
 52.6 MHz is the fastest clock kept. After note 41 the rows at both ends
 pass in the sign-off run, and the fast end was not searched again.
+
+46. Gate resistance of the input pair
+=====================================
+
+The noise row had no gate resistance in it, because the extraction holds
+capacitance only and the kit's model has none. The pair's fingers
+(60 a device, 20/0.2 um) were contacted at one end, about 27 ohm a gate.
+Every finger of the pair and of the cascodes is now contacted at both
+ends. In the pair's strip, which holds two gate nets, the row nearest the
+diffusion at each end contacts the other net's fingers through poly heads
+of their own, joined on li and met1, and the row beyond it is the bar that
+the net's own fingers run through to. One npc shape covers both rows at
+each end, because two would stand 0.21 um apart against the 0.27 um npc
+spacing. The core keeps its size (387 by 346 um), and in the extraction x
+and hn gain 32 and 36 fF of wiring capacitance, 26 fF of it between them.
+
+The first bench with the resistance loaded a copy of the merged extraction
+in which each pair gate sat behind a resistor, under the core's own name.
+signoff drops a deck's own definition of a listed cell and supplies its
+own, so that run simulated the unchanged extraction and gave the earlier
+2.2043 nV/rtHz at tt without a warning. The noise bench is now a command
+bench (benches/noise.py). It moves the gates of M1 and M2 in the netlist
+that signoff supplies for the corner behind resistors with
+tools/gate_resistors.py and runs the same deck, and it fails when either
+device's 60 fingers are not all found.
+
+The resistance comes to 8.95 ohm a gate at tt, 10.66 ohm with the slow
+corners' high resistors and 7.44 ohm at ff_hot, each before the poly's
+temperature coefficient. That is more than the 6.7 ohm of Rd/12 alone,
+because each finger reaches its near contact through 0.4 um of poly and
+one licon, and its bar through 0.98 um. The table below gives the noise
+bench at each corner (``signoff sim signoff/kasgyr.toml noise``) on the
+extraction of this layout. The gate share is that of the two resistors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Input noise (nV/rtHz)
+     - Gate share (nV/rtHz)
+   * - tt
+     - 2.276
+     - 0.565
+   * - ss_cold
+     - 2.389
+     - 0.552
+   * - ss_hot
+     - 2.490
+     - 0.692
+   * - ff_hot
+     - 2.365
+     - 0.581
