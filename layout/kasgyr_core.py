@@ -376,20 +376,19 @@ class Strip:
                     x0, x1 = middle - STRAP / 2, middle + STRAP / 2
                 c.box("poly", x0, s0, x1, s1)
                 c.licons(x0 + 0.05, s0 + 0.08, x1 - 0.05, s1 - 0.08)
-                cover = (x0 - 0.05, s0 - 0.02, x1 + 0.05, s1 + 0.02)
             else:
                 for px in ends:
                     middle = px + l / 2
                     c.box("poly", middle - HEAD / 2, s0, middle + HEAD / 2, s1)
                     c.box("licon", middle - 0.085, s0 + 0.08, middle + 0.085, s1 - 0.08)
                 x0, x1 = ends[0] + l / 2 - HEAD / 2, ends[-1] + l / 2 + HEAD / 2
-                cover = (x0 - 0.05, s0 - 0.02, x1 + 0.05, s1 + 0.02)
             c.box("li", x0, s0, x1, s1)
             c.mcons(x0 + 0.03, s0 + 0.06, x1 - 0.03, s1 - 0.06)
             c.box("met1", left, s0, right, s1)
 
             # Rows on one side share one npc, since two would sit closer
             # than npc spacing
+            cover = (x0 - 0.05, s0 - 0.02, x1 + 0.05, s1 + 0.02)
             side = strap > 0
             if side in covers:
                 old = covers[side]
