@@ -13,10 +13,12 @@ offset with a current DAC and a StrongARM comparator.
 ## Block diagram
 
 ```
-            iref, imr[3:0]                            pd, clk
-                  |                                      |
-           +------v------+                        +------v------+
-           |  head bias  |                        | controller  |---> rdy
+            iref          imr[3:0]                    pd, clk
+              |              |                           |
+              |              +------------------->+------v------+     +-------+
+              |                                   | controller  |<----|  POR  |
+           +--v----------+       imr held         |             |     +-------+
+           |  head bias  |<-----------------------+             |---> rdy
            +--+-------+--+                        +--+-------+--+
               |       |                  hold, fast  |       | dac, half, strobe
    hp o-------+---||--|--- x ---+                    |       |
