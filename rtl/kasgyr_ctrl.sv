@@ -13,14 +13,17 @@ module kasgyr_ctrl #(
 ) (
     input  logic       clk,
     input  logic       pd,
+    input  logic       por_n,
     input  logic       comp,
+    input  logic [3:0] imr,
     output logic       hold,
     output logic       byp,
     output logic       fast,
     output logic       strobe,
     output logic [4:0] dac,
     output logic       half,
-    output logic       rdy
+    output logic       rdy,
+    output logic [3:0] imr_held
 );
 
     // -----------------------------------------------------------------------
@@ -38,6 +41,9 @@ module kasgyr_ctrl #(
 
     localparam logic [4:0] DAC_RESET = 5'b10000;
 
+    logic             por_reset_n;
+    logic             armed;
+    logic             rst;
     logic [1:0]       sync;
     logic             run;
     logic             enable;
@@ -46,11 +52,31 @@ module kasgyr_ctrl #(
     logic [WIDTH-1:0] count_next;
 
     // -----------------------------------------------------------------------
+    // Power-on reset
+    // -----------------------------------------------------------------------
+    // The power-on reset clears armed, and only a high pd sets it again, so
+    // after a supply ramp with pd low the controller waits for a pd pulse
+    // rather than waking on the release, which can come well below 1.62 V.
+    // The latch is a kit cell because its reset must win over its gate
+    // without a race when por_n rises with pd low. The assign gives Icarus
+    // an event at time zero, where a level set by d_cosim makes none.
+    assign por_reset_n = por_n;
+
+    sky130_fd_sc_hd__dlrtp_1 arm_latch (
+        .D       (1'b1),
+        .GATE    (pd),
+        .RESET_B (por_reset_n),
+        .Q       (armed)
+    );
+
+    assign rst = pd | ~por_n | ~armed;
+
+    // -----------------------------------------------------------------------
     // Release synchroniser on the free clock
     // -----------------------------------------------------------------------
-    always_ff @(posedge clk or posedge pd)
-        if (pd) sync <= 2'b00;
-        else    sync <= {sync[0], 1'b1};
+    always_ff @(posedge clk or posedge rst)
+        if (rst) sync <= 2'b00;
+        else     sync <= {sync[0], 1'b1};
 
     assign run = sync[1];
 
@@ -58,7 +84,7 @@ module kasgyr_ctrl #(
     // Clock gate
     // -----------------------------------------------------------------------
     // The gated registers leave reset while their clock is still stopped, so
-    // the asynchronous fall of pd needs no recovery margin on them.
+    // the asynchronous release of rst needs no recovery margin on them.
     assign enable = run & ~rdy;
 
     sky130_fd_sc_hd__dlclkp_1 clock_gate (
@@ -72,15 +98,15 @@ module kasgyr_ctrl #(
     // -----------------------------------------------------------------------
     assign count_next = count + 1'b1;
 
-    always_ff @(posedge gclk or posedge pd)
-        if (pd) count <= '0;
+    always_ff @(posedge gclk or posedge rst)
+        if (rst) count <= '0;
         else    count <= count_next;
 
     // -----------------------------------------------------------------------
     // Settling phases
     // -----------------------------------------------------------------------
-    always_ff @(posedge gclk or posedge pd)
-        if (pd) begin
+    always_ff @(posedge gclk or posedge rst)
+        if (rst) begin
             byp  <= 1'b1;
             hold <= 1'b1;
             fast <= 1'b0;
@@ -97,8 +123,8 @@ module kasgyr_ctrl #(
     // cycle and reads the decision on the edge that ends its third cycle.
     // The read of one step and the trial of the next share that edge. A high
     // comp means the output is too positive, so it clears the trial bit.
-    always_ff @(posedge gclk or posedge pd)
-        if (pd) strobe <= 1'b0;
+    always_ff @(posedge gclk or posedge rst)
+        if (rst) strobe <= 1'b0;
         else begin
             strobe <= 1'b0;
             for (int k = 0; k < BITS; k++)
@@ -106,8 +132,8 @@ module kasgyr_ctrl #(
                     strobe <= 1'b1;
         end
 
-    always_ff @(posedge gclk or posedge pd)
-        if (pd) dac <= DAC_RESET;
+    always_ff @(posedge gclk or posedge rst)
+        if (rst) dac <= DAC_RESET;
         else
             for (int k = 0; k < BITS; k++)
                 if (count_next == WIDTH'(SEARCH_BEGIN + (k + 1) * STEP_CYCLES))
@@ -116,13 +142,31 @@ module kasgyr_ctrl #(
     // -----------------------------------------------------------------------
     // Half step and ready
     // -----------------------------------------------------------------------
-    always_ff @(posedge gclk or posedge pd)
-        if (pd) begin
+    always_ff @(posedge gclk or posedge rst)
+        if (rst) begin
             half <= 1'b0;
             rdy  <= 1'b0;
         end else begin
             half <= count_next >= ROUND_AT;
             rdy  <= count_next >= ROUND_AT;
         end
+
+    // -----------------------------------------------------------------------
+    // Held settings
+    // -----------------------------------------------------------------------
+    // Transparent while pd is high or the power-on reset asserts, so a pin
+    // change while the macro reads waits for the next wake-up and its trim.
+    // Further settings join the vector.
+    localparam int SETTINGS = 4;
+
+    logic [SETTINGS-1:0] pins;
+    logic [SETTINGS-1:0] held;
+
+    assign pins = imr;
+
+    always_latch
+        if (pd || !por_n) held <= pins;
+
+    assign imr_held = held[3:0];
 
 endmodule

@@ -49,16 +49,20 @@ module tb_kasgyr_ctrl;
     // -----------------------------------------------------------------------
     logic       clk  = 1'b0;
     logic       pd;
+    logic       por_n;
     logic       comp = 1'b0;
+    logic [3:0] imr  = 4'b1100;
     logic       hold, byp, fast, strobe, half, rdy;
     logic [4:0] dac;
+    logic [3:0] imr_held;
 
     kasgyr_ctrl dut (.*);
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
-    real     offset_mv = 0.0;
-    int      failures  = 0;
+    real        offset_mv = 0.0;
+    int         failures  = 0;
+    logic [3:0] imr_read;
     int      gclk_edges = 0;
     realtime t_fall, t_rdy, t_fast_end, t_first_strobe;
 
@@ -117,6 +121,9 @@ module tb_kasgyr_ctrl;
         e_done   = n >= ROUND;
         check_outputs($sformatf("cycle %0d", n),
                       {e_hold, e_byp, e_fast, e_strobe, expected_dac(n, code), e_done, e_done});
+        check(imr_held === imr_read,
+              $sformatf("cycle %0d: imr_held is %b, expected %b from the fall of pd",
+                        n, imr_held, imr_read));
     endtask
 
     // -----------------------------------------------------------------------
@@ -142,6 +149,7 @@ module tb_kasgyr_ctrl;
         pd = 1'b1;
         #0.001;
         check_power_down({where, ", at once"});
+        check(imr_held === imr, {where, ": imr_held does not follow imr with pd high"});
     endtask
 
     // Releases pd at phase_ns after a clock edge and follows the sequence
@@ -157,14 +165,19 @@ module tb_kasgyr_ctrl;
 
         @(posedge clk);
         #(phase_ns);
-        pd     = 1'b0;
-        t_fall = $realtime;
-        edges  = gclk_edges;
+        pd       = 1'b0;
+        t_fall   = $realtime;
+        edges    = gclk_edges;
+        imr_read = imr;
 
         repeat (2) @(posedge clk);
         for (int n = 0; n <= ROUND + TAIL; n++) begin
             #(PERIOD_NS / 4);
             check_cycle(n, code);
+
+            // Pin changes while the macro reads
+            if (n == 7 || n == SEARCH + 1 || n == ROUND + 3)
+                imr = imr + 4'd5;
 
             if (n == abort_cycle) begin
                 #(PERIOD_NS / 2);
@@ -201,6 +214,28 @@ module tb_kasgyr_ctrl;
                   $sformatf("offset %0.1f mV leaves %0.2f mV", offset, residual));
     endtask
 
+    // Releases the power-on reset between clock edges with pd low, as at the
+    // end of a supply ramp with pd low, and checks that no wake-up follows.
+    task automatic release_por(input int cycles);
+        @(posedge clk);
+        #(PERIOD_NS * 0.3);
+        por_n = 1'b1;
+        stay_down(cycles);
+    endtask
+
+    // Asserts the power-on reset within a cycle of a wake-up, as on a supply
+    // dip, and checks that the reset is immediate.
+    task automatic brown_out(input int cycle);
+        pd = 1'b0;
+        repeat (2 + cycle) @(posedge clk);
+        #(PERIOD_NS * 0.6);
+        por_n = 1'b0;
+        #0.001;
+        check_power_down($sformatf("power-on reset in cycle %0d, at once", cycle));
+        check(imr_held === imr, "imr_held does not follow imr under the power-on reset");
+        stay_down(5);
+    endtask
+
     // -----------------------------------------------------------------------
     // Test sequence
     // -----------------------------------------------------------------------
@@ -221,7 +256,13 @@ module tb_kasgyr_ctrl;
         check(expected_code(290.0) == 5'd0,   "reference code at +31 u");
         check(expected_code(-300.0) == 5'd31, "reference code at -32 u");
 
-        #1 pd = 1'b1;
+        // Supply ramp with pd low, then the pulse that starts the wake-up
+        #1 pd = 1'b0;
+        por_n = 1'b0;
+        stay_down(10);
+        check(imr_held === imr, "imr_held does not follow imr under the power-on reset");
+        release_por(2 * ROUND);
+        pd = 1'b1;
         stay_down(10);
 
         // Offset sweep
@@ -238,6 +279,20 @@ module tb_kasgyr_ctrl;
         wake(120.0, 13.0, 10);
         wake(-75.0, 19.9, ROUND - 1);
         wake(-75.0, 19.9);
+        power_down("pd after rdy");
+        stay_down(5);
+
+        // Supply dips with pd low
+        brown_out(SEARCH + 2);
+        release_por(ROUND + TAIL);
+        pd = 1'b1;
+        stay_down(5);
+        wake(20.0, 7.3);
+        brown_out(ROUND + 2);
+        release_por(ROUND + TAIL);
+        pd = 1'b1;
+        stay_down(5);
+        wake(-20.0, 13.0);
         power_down("pd after rdy");
         stay_down(5);
 
