@@ -35,6 +35,15 @@ set_input_delay -clock clk -min 0.0                     [get_ports pd]
 # two-flop synchroniser, so a removal check against clk proves nothing.
 set_false_path -hold -from [get_ports pd]
 
+# por_n comes from the power-on reset cell and only resets, like pd's rise,
+# and the wake-up after its release waits for a fall of pd.
+set_false_path -from [get_ports por_n]
+
+# The head code is static while the macro reads. Its latch is transparent
+# only while pd is high, and the held lines go straight to the head bias.
+set_false_path -from [get_ports {imr[*]}]
+set_false_path -to   [get_ports {imr_held[*]}]
+
 # comp comes from the comparator that strobe clocks, so it moves only after
 # the strobe register, its buffer and a decision of at least a few hundred
 # picoseconds. It is read one cycle after strobe and settles within 3 ns, so

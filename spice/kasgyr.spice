@@ -29,9 +29,14 @@ Cwir   iref  vss  100f
 * ---------------------------------------------------------------------------
 * Macro
 * ---------------------------------------------------------------------------
+* The head bias takes the head code as the controller holds it, so a change
+* of imr0 to imr3 while the macro reads waits for the next wake-up.
 .subckt kasgyr vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd clk rdy
-XANA  vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd
+XANA  vdd vss hp hn outp outn iref
++     imr_held0 imr_held1 imr_held2 imr_held3 pd
 +     hold byp fast strobe dac0 dac1 dac2 dac3 dac4 half comp   kasgyr_analog
-XCTL  vdd vss clk pd comp hold byp fast strobe
-+     dac0 dac1 dac2 dac3 dac4 half rdy                         kasgyr_logic
+XCTL  vdd vss clk pd por_n comp imr0 imr1 imr2 imr3 hold byp fast strobe
++     dac0 dac1 dac2 dac3 dac4 half rdy
++     imr_held0 imr_held1 imr_held2 imr_held3                   kasgyr_logic
+XPOR  vdd vss por_n                                             kasgyr_por
 .ends kasgyr
