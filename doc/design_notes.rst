@@ -786,3 +786,101 @@ clock that meets 3 us. At 55.6 MHz the servo's error at the first strobe
 left the trimmed output 20.8 mV off at ss_cold without mismatch, so
 52.6 MHz is the fastest clock kept. After note 41 the rows at both ends
 pass in the sign-off run, and the fast end was not searched again.
+
+46. Power-on reset that came up released
+========================================
+
+The power-on reset needs about 0.2 uA at 1.98 V and 85 C, so every device
+with a full supply on its gate is a long chain of L = 20 units, and the
+release must still sit between the registers' own working level and
+1.62 V at every corner. Four topologies were tried on 200 us ramps (an
+ngspice deck of the cell at each corner) before the one that went in.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Topology
+     - What it did
+     - Cause
+   * - Diode-connected pfet over a pull-down gated by the cell's own
+       output, inverter and feedback
+     - Came up released at every corner and never asserted
+     - Both states are stable at low vdd, and the diode charged the sense
+       node faster than the inverter raised the pull-down's gate
+   * - Long pull-up over an nfet diode clamp, inverter on the clamp
+     - Released from 0.4 V, asserted again near 1.2 V
+     - At low vdd the weak chain lost to the diode, so the clamp node was
+       low where it had to be high
+   * - Diode stack current mirrored against a long pull-up chain
+     - Released, asserted and released again as the supply rose
+     - Both currents are exponential in subthreshold with different slopes
+       and cross twice
+   * - Seven-diode divider with an nfet on its tap, without capacitors
+     - The tap lagged the ramp, at 0.21 of vdd in place of 0.4
+     - The diodes carry picoamperes at low vdd, too little to charge the
+       tap's own junctions at the ramp's rate
+
+The cell now divides vdd by a string of seven equal pfet diodes, each in
+its own well, with a MIM capacitor across each so that the division holds
+on a ramp, and compares the tap at three sevenths of vdd, through an nfet,
+with a chain of ten lvt pfets whose gates sit at vss. The chain's low
+threshold keeps the output asserted at low vdd, where the nfet sees only
+three sevenths of the supply. Two further faults showed on the way. At
+ss_hot the output rose between 0.35 and 0.64 V on a 200 us ramp, although
+an operating point there was asserted, because the chain could not charge
+its own output node at the ramp's rate, and a MIM capacitor from vdd to
+that node fixed it. A balanced output inverter also read a partly raised
+node as released at low vdd, so the inverter's nfet is now the stronger
+device.
+
+The por bench gives the figures below (``signoff sim`` at each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release (V)
+     - Re-assert (V)
+     - Hysteresis (mV)
+     - Current (uA)
+   * - tt
+     - 1.307
+     - 1.179
+     - 128
+     - 0.113
+   * - ss_cold
+     - 1.458
+     - 1.355
+     - 103
+     - 0.065
+   * - ss_hot
+     - 1.065
+     - 0.876
+     - 189
+     - 0.059
+   * - ff_hot
+     - 1.107
+     - 0.934
+     - 173
+     - 0.165
+
+At tt and 85 C the current is 0.104 uA. The same deck with 20 us and 2 ms
+ramps moved the release at ss_cold to 1.484 and 1.435 V. On the 2 us ramp
+of the power-up benches the release lags, to 1.47 V at tt and to 7 ns
+after the end of the ramp at ss_cold (an ngspice deck of the cell), because
+the chain charges the MIM capacitor on its output node. A fall of pd before
+the release leaves the controller waiting for the next pulse, so on a fast
+ramp pd must fall some time after the supply reaches its range.
+
+47. Second transient in one deck lost the co-simulation
+=======================================================
+
+The first version of the por_hold bench found the release level in one
+transient, set the supply's level with alterparam, and ran a second
+transient after reset. In the second run d_cosim reported mismatched
+input and output counts (8/0 and 15/0), so the controller had no ports
+and rdy stayed low for a reason that proved nothing. The bench now runs
+once. A second copy of the cell on the ramp opens a track-and-hold at its
+own release, and the supply of the cell under test and the controller
+comes from that hold, so it follows the same ramp and stays at exactly the
+release level.

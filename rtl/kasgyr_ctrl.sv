@@ -41,7 +41,6 @@ module kasgyr_ctrl #(
 
     localparam logic [4:0] DAC_RESET = 5'b10000;
 
-    logic             por_reset_n;
     logic             armed;
     logic             rst;
     logic [1:0]       sync;
@@ -58,14 +57,11 @@ module kasgyr_ctrl #(
     // after a supply ramp with pd low the controller waits for a pd pulse
     // rather than waking on the release, which can come well below 1.62 V.
     // The latch is a kit cell because its reset must win over its gate
-    // without a race when por_n rises with pd low. The assign gives Icarus
-    // an event at time zero, where a level set by d_cosim makes none.
-    assign por_reset_n = por_n;
-
+    // without a race when por_n rises with pd low.
     sky130_fd_sc_hd__dlrtp_1 arm_latch (
         .D       (1'b1),
         .GATE    (pd),
-        .RESET_B (por_reset_n),
+        .RESET_B (por_n),
         .Q       (armed)
     );
 

@@ -42,17 +42,17 @@ Aoutputs [d_hold d_byp d_fast d_strobe d_dac0 d_dac1 d_dac2 d_dac3 d_dac4 d_half
 .model output_bridge dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2}
 + t_rise=100p t_fall=100p
 
-Xhold   a_hold   vss vss vdd vdd hold   sky130_fd_sc_hd__buf_2
-Xbyp    a_byp    vss vss vdd vdd byp    sky130_fd_sc_hd__buf_2
-Xfast   a_fast   vss vss vdd vdd fast   sky130_fd_sc_hd__buf_2
-Xstrobe a_strobe vss vss vdd vdd strobe sky130_fd_sc_hd__buf_2
-Xdac0   a_dac0   vss vss vdd vdd dac0   sky130_fd_sc_hd__buf_2
-Xdac1   a_dac1   vss vss vdd vdd dac1   sky130_fd_sc_hd__buf_2
-Xdac2   a_dac2   vss vss vdd vdd dac2   sky130_fd_sc_hd__buf_2
-Xdac3   a_dac3   vss vss vdd vdd dac3   sky130_fd_sc_hd__buf_2
-Xdac4   a_dac4   vss vss vdd vdd dac4   sky130_fd_sc_hd__buf_2
-Xhalf   a_half   vss vss vdd vdd half   sky130_fd_sc_hd__buf_2
-Xrdy    a_rdy    vss vss vdd vdd rdy    sky130_fd_sc_hd__buf_2
+Xhold   a_hold      vss vss vdd vdd hold      sky130_fd_sc_hd__buf_2
+Xbyp    a_byp       vss vss vdd vdd byp       sky130_fd_sc_hd__buf_2
+Xfast   a_fast      vss vss vdd vdd fast      sky130_fd_sc_hd__buf_2
+Xstrobe a_strobe    vss vss vdd vdd strobe    sky130_fd_sc_hd__buf_2
+Xdac0   a_dac0      vss vss vdd vdd dac0      sky130_fd_sc_hd__buf_2
+Xdac1   a_dac1      vss vss vdd vdd dac1      sky130_fd_sc_hd__buf_2
+Xdac2   a_dac2      vss vss vdd vdd dac2      sky130_fd_sc_hd__buf_2
+Xdac3   a_dac3      vss vss vdd vdd dac3      sky130_fd_sc_hd__buf_2
+Xdac4   a_dac4      vss vss vdd vdd dac4      sky130_fd_sc_hd__buf_2
+Xhalf   a_half      vss vss vdd vdd half      sky130_fd_sc_hd__buf_2
+Xrdy    a_rdy       vss vss vdd vdd rdy       sky130_fd_sc_hd__buf_2
 Ximr0   a_imr_held0 vss vss vdd vdd imr_held0 sky130_fd_sc_hd__buf_2
 Ximr1   a_imr_held1 vss vss vdd vdd imr_held1 sky130_fd_sc_hd__buf_2
 Ximr2   a_imr_held2 vss vss vdd vdd imr_held2 sky130_fd_sc_hd__buf_2

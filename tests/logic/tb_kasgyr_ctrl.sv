@@ -60,11 +60,11 @@ module tb_kasgyr_ctrl;
 
     always #(PERIOD_NS / 2) clk = ~clk;
 
-    real        offset_mv = 0.0;
-    int         failures  = 0;
+    real        offset_mv  = 0.0;
+    int         failures   = 0;
+    int         gclk_edges = 0;
     logic [3:0] imr_read;
-    int      gclk_edges = 0;
-    realtime t_fall, t_rdy, t_fast_end, t_first_strobe;
+    realtime    t_fall, t_rdy, t_fast_end, t_first_strobe;
 
     always @(posedge strobe) begin : comparator
         int code;
@@ -223,8 +223,8 @@ module tb_kasgyr_ctrl;
         stay_down(cycles);
     endtask
 
-    // Asserts the power-on reset within a cycle of a wake-up, as on a supply
-    // dip, and checks that the reset is immediate.
+    // Starts a wake-up and asserts the power-on reset in the given cycle, as
+    // on a supply dip, and checks that the reset is immediate.
     task automatic brown_out(input int cycle);
         pd = 1'b0;
         repeat (2 + cycle) @(posedge clk);
