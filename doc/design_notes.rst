@@ -808,15 +808,15 @@ ngspice deck of the cell at each corner) before the one that went in.
      - Both states are stable at low vdd, and the diode charged the sense
        node faster than the inverter raised the pull-down's gate
    * - Long pull-up over an nfet diode clamp, inverter on the clamp
-     - Released from 0.4 V, asserted again near 1.2 V
-     - At low vdd the weak chain lost to the diode, so the clamp node was
-       low where it had to be high
+     - Released from 0.36 V on at tt
+     - The clamp holds the inverter's nfet near its threshold at every
+       supply above it, so the nfet beat its long pull-up from the start
    * - Diode stack current mirrored against a long pull-up chain
      - Released, asserted and released again as the supply rose
      - Both currents are exponential in subthreshold with different slopes
        and cross twice
-   * - Seven-diode divider with an nfet on its tap, without capacitors
-     - The tap lagged the ramp, at 0.21 of vdd in place of 0.4
+   * - Five-diode divider with an nfet on its tap, without capacitors
+     - The tap at two fifths lagged the ramp, at 0.21 of vdd
      - The diodes carry picoamperes at low vdd, too little to charge the
        tap's own junctions at the ramp's rate
 
@@ -864,7 +864,12 @@ The por bench gives the figures below (``signoff sim`` at each corner).
      - 173
      - 0.165
 
-At tt and 85 C the current is 0.104 uA. The same deck with 20 us and 2 ms
+At tt and 85 C the current is 0.104 uA. The kit's dfrtp_1, in an ngspice
+deck of its netlist with a 1 us clock, took its reset and clocked a 1 in
+from 0.8 V at ss_cold, 0.6 V at tt and ss_hot and 0.5 V at ff_hot, so at
+every corner the release and the re-assert level sit above the level where
+the controller's registers work, and the output is asserted from there up
+to the release (por_n within 0.1 mV of 0 at 0.6 V in the por bench). The same deck with 20 us and 2 ms
 ramps moved the release at ss_cold to 1.484 and 1.435 V. On the 2 us ramp
 of the power-up benches the release lags, to 1.47 V at tt and to 7 ns
 after the end of the ramp at ss_cold (an ngspice deck of the cell), because

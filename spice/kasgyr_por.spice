@@ -13,7 +13,8 @@
 * ---------------------------------------------------------------------------
 * Divider
 * ---------------------------------------------------------------------------
-* L=4 keeps the string to a few nanoamperes at 1.98 V, 85 C
+* About 1 pA at ff_hot (an operating point of the string alone), deep in
+* subthreshold at every supply. L=4 keeps the seven diodes alike.
 XD1   vss  vss  d1   d1   sky130_fd_pr__pfet_01v8     W=0.55 L=4  ad=0.16 as=0.16 pd=1.68 ps=1.68
 XD2   d1   d1   d2   d2   sky130_fd_pr__pfet_01v8     W=0.55 L=4  ad=0.16 as=0.16 pd=1.68 ps=1.68
 XD3   d2   d2   d3   d3   sky130_fd_pr__pfet_01v8     W=0.55 L=4  ad=0.16 as=0.16 pd=1.68 ps=1.68
