@@ -3,9 +3,10 @@
 * ---------------------------------------------------------------------------
 * The stripe is noiseless so that .noise reports the amplifier alone. The
 * signal source sits in series with the stripe, and each terminal carries
-* 1 pF of lead and slider capacitance to ground.
-.subckt head hp hn acmag=0 sinamp=0 sinfreq=20e6
-Rmr   hp  mid  41     noisy=0
+* 1 pF of lead and slider capacitance to ground. rmr sets other stripes of
+* the 30 to 60 ohm range.
+.subckt head hp hn acmag=0 sinamp=0 sinfreq=20e6 rmr=41
+Rmr   hp  mid  {rmr}  noisy=0
 Vsig  mid hn   dc 0 ac {acmag} sin(0 {sinamp} {sinfreq})
 Cp    hp  0    1p
 Cn    hn  0    1p

@@ -67,29 +67,41 @@ XGpn    iref  pdb   irp   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 XGpp    iref  pd    irp   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XGpu    irp   pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* 20 uA into the source chain
-XPub    nb    irp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 m=4 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 40 uA into the source chain. The lvt cascode on irp holds Pub's drain one
+* lvt Vsg above irp, so that its Vsd no longer follows vdd as nb's level did
+* (2.7% of head current over the supply range).
+XPub    nbu   irp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 m=8 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XPcb    nb    irp   nbu   vdd   sky130_fd_pr__pfet_01v8_lvt W=20 L=0.5 m=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * 5 uA into the common-mode reference
 XPuv    vref  irp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ---------------------------------------------------------------------------
 * Source DAC into hp
 * ---------------------------------------------------------------------------
-* pfet-to-nfet step, 20 uA in Nb and 80 uA out of Nc; L=4 holds the ratio
-* while pref moves from 0.35 to 1.06 V over the corners
-XNb     nb    nb    nbs   vss   sky130_fd_pr__nfet_01v8 W=16 L=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSnb    nbs   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XNc     pref  nb    ncs   vss   sky130_fd_pr__nfet_01v8 W=16 L=4 m=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
-XSnc    ncs   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Pfet-to-nfet step, 40 uA in Nb and 240 uA out of Nc. The wide lvt
+* cascode on nb keeps Nc's drain a few tenths below nb while pref moves
+* from 0.4 to 1.2 V over the corners.
+XNb     nb    nb    nbs   vss   sky130_fd_pr__nfet_01v8 W=16 L=4 m=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XSnb    nbs   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNc     ncd   nb    ncs   vss   sky130_fd_pr__nfet_01v8 W=16 L=4 m=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XNcc    pref  nb    ncd   vss   sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 m=18 ad=11.6 as=11.6 pd=80.58 ps=80.58
+XSnc    ncs   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSncb   ncbs  uon   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDnb    nb    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* reference cell, 80 uA, a 3/25 copy of the LSB cell with its switch
-XSpr    sps   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=3.84 L=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
-XRpr    sps   rps   vss   sky130_fd_pr__res_high_po_5p73 L=66.7
-XPref   pref  pref  rps   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=0.5 ad=6.96 as=6.96 pd=48.58 ps=48.58
+* Reference cell, 240 uA, a 9/25 copy of the LSB cell with its switch, its
+* resistor a third of a 3/25 copy's. It runs three times the current that
+* matching needs so that the DAC gates (about 55 pF at L=1) come down from
+* vdd within the Start phase. A boost switched by byp instead dumped the
+* boost devices' gate charge on nb as it ended, and pref then pulled pg
+* off by 2 mV within the servo's settling.
+XSpr    sps   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=7.68 L=0.15 m=3 ad=2.23 as=2.23 pd=15.94 ps=15.94
+XRpr    sps   rps   vss   sky130_fd_pr__res_high_po_5p73 L=16.3
+XPref   pref  pref  rps   vdd   sky130_fd_pr__pfet_01v8_lvt W=48 L=1 m=3 ad=13.92 as=13.92 pd=96.58 ps=96.58
 XUpr    pref  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* gate filter, 1 Mohm with 4 pF and the DAC gates, corner near 13 kHz
+
+* gate filter, 1 Mohm with 4 pF and the DAC gates, corner near 3 kHz
 XRfp    pref  pg    vss   sky130_fd_pr__res_high_po_0p35 L=1000
 XCfp    vdd   pg    sky130_fd_pr__cap_mim_m3_1 W=45 L=45
 XBpn    pref  byp   pg    vss   sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -97,36 +109,39 @@ XBpp    pref  bypb  pg    vdd   sky130_fd_pr__pfet_01v8_lvt W=4 L=0.35 ad=1.16 a
 * L=1 because a short pull-up leaks 6 nA at 85 C, 6 mV across the filter
 XUpg    pg    pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* The LSB cell is 0.667 mA with 0.37 V of degeneration at 10 mA (462 ohm of
-* poly and a 103 ohm switch), gm/ID near 8 at L=0.5, lvt for headroom. The
-* switches are regular pfets, because lvt ones leak 5 uA at 85 C. The kit's
-* resistors ignore mult, so each bit has its own unit resistors.
-XSp0    sp0   onp0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XRp0a   sp0   rp0   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XPd0    hp    pg    rp0   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=2 ad=29 as=29 pd=200.58 ps=200.58
+* The LSB cell is 0.667 mA with 0.26 V of degeneration (345 ohm of poly and
+* a 52 ohm switch), which leaves the source 0.18 V of saturation margin with
+* a 60 ohm head at 0.45 V of drop, 1.62 V and 85 C. L=1 halves the output
+* conductance of L=0.5, which turned the supply's swing at the drains into
+* 5% of head current. lvt for headroom. The switches are regular pfets,
+* because lvt ones leak 5 uA at 85 C. The kit's resistors ignore mult, so
+* each bit has its own unit resistors.
+XSp0    sp0   onp0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRp0a   sp0   rp0   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XPd0    hp    pg    rp0   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=2 ad=58 as=58 pd=400.58 ps=400.58
 
-XSp1    sp1   onp1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XRp1a   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp1b   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XPd1    hp    pg    rp1   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=4 ad=29 as=29 pd=200.58 ps=200.58
+XSp1    sp1   onp1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRp1a   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp1b   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XPd1    hp    pg    rp1   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=4 ad=58 as=58 pd=400.58 ps=400.58
 
-XSp2    sp2   onp2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XRp2a   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp2b   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp2c   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp2d   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XPd2    hp    pg    rp2   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=8 ad=29 as=29 pd=200.58 ps=200.58
+XSp2    sp2   onp2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRp2a   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp2b   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp2c   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp2d   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XPd2    hp    pg    rp2   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=8 ad=58 as=58 pd=400.58 ps=400.58
 
-XSp3    sp3   onp3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
-XRp3a   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp3b   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp3c   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp3d   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp3e   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp3f   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp3g   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XRp3h   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=6.87
-XPd3    hp    pg    rp3   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=16 ad=29 as=29 pd=200.58 ps=200.58
+XSp3    sp3   onp3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
+XRp3a   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp3b   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp3c   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp3d   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp3e   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp3f   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp3g   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XRp3h   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
+XPd3    hp    pg    rp3   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=16 ad=58 as=58 pd=400.58 ps=400.58
 
 * ---------------------------------------------------------------------------
 * Main sink from hn, 94% of the source
@@ -134,9 +149,9 @@ XPd3    hp    pg    rp3   vdd   sky130_fd_pr__pfet_01v8_lvt W=100 L=0.5 m=16 ad=
 * The sink reference is fed from a 3/50 copy of the LSB cell on the filtered
 * DAC gate, so that the sink follows the source's own mirror errors over the
 * corners.
-XSrs    srs   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1.92 L=0.15 ad=0.56 as=0.56 pd=4.42 ps=4.42
-XRrs    srs   rrs   vss   sky130_fd_pr__res_high_po_5p73 L=134.8
-XPrs    ns    pg    rrs   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSrs    srs   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=3.84 L=0.15 ad=1.11 as=1.11 pd=8.26 ps=8.26
+XRrs    srs   rrs   vss   sky130_fd_pr__res_high_po_5p73 L=100.3
+XPrs    ns    pg    rrs   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * While byp is high, twenty more copies raise the reference current 21
 * times, so that ns charges the 48 pF of the gate filter as fast as the DAC
@@ -144,9 +159,9 @@ XPrs    ns    pg    rrs   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 ad=3.48 a
 * gate is pref, not pg, so that the step when they turn off does not land
 * on the DAC gate as its filter opens. Each of their resistors is one
 * twentieth of the unit's, heads included.
-XSrb    srb   unon  vdd   vdd   sky130_fd_pr__pfet_01v8 W=38.4 L=0.15 ad=11.1 as=11.1 pd=77.38 ps=77.38
-XRrb    srb   rrb   vss   sky130_fd_pr__res_high_po_5p73 L=5.52
-XPrb    ns    pref  rrb   vdd   sky130_fd_pr__pfet_01v8_lvt W=12 L=0.5 m=20 ad=3.48 as=3.48 pd=24.58 ps=24.58
+XSrb    srb   unon  vdd   vdd   sky130_fd_pr__pfet_01v8 W=38.4 L=0.15 m=2 ad=11.1 as=11.1 pd=77.38 ps=77.38
+XRrb    srb   rrb   vss   sky130_fd_pr__res_high_po_5p73 L=3.79
+XPrb    ns    pref  rrb   vdd   sky130_fd_pr__pfet_01v8_lvt W=24 L=1 m=20 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * reference cell, 40 uA, a 3/47 copy of the LSB cell; the 9.5 kohm drain
 * resistor brings its drain down to the sink's drain voltage
@@ -208,16 +223,12 @@ XSn3    sn3   onn3  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=8 ad=5.8 a
 * ---------------------------------------------------------------------------
 * Common-mode loop
 * ---------------------------------------------------------------------------
-* sense divider, 0.375 (hp + hn) at sm, 400 kohm across the head
-XRsp    hp    sm    vss   sky130_fd_pr__res_high_po_0p35 L=200
-XRsn    hn    sm    vss   sky130_fd_pr__res_high_po_0p35 L=200
-XRsg    sm    vss   vss   sky130_fd_pr__res_high_po_0p35 L=300.5
+* The loop holds hn, the pair's gate level, so that hp alone moves with the
+* head's drop. The sense resistor only isolates the port from hn.
+XRsn    hn    sm    vss   sky130_fd_pr__res_high_po_0p35 L=2
 
-* The 0.45 V reference is half iref in poly and half a supply fraction, so
-* that the poly spread and the supply spread of the corners largely cancel.
-XRref   vref  vss   vss   sky130_fd_pr__res_high_po_0p35 L=50.7
-XRrv    rvt   vref  vss   sky130_fd_pr__res_high_po_0p35 L=360.8
-XSrv    rvt   pd    vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.40 V reference, 5 uA of iref in 80 kohm of poly, free of the supply
+XRref   vref  vss   vss   sky130_fd_pr__res_high_po_0p35 L=70
 * pole at 3.5 MHz keeps the reference leg's noise off the slice
 XCref   vref  vss   sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
@@ -227,16 +238,18 @@ XPta    tail  irp   vdd   vdd   sky130_fd_pr__pfet_01v8 W=5 L=1 m=2 ad=1.45 as=1
 XPa     oa    sense tail  vdd   sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XPb     sg    vref  tail  vdd   sky130_fd_pr__pfet_01v8_lvt W=10 L=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 * long mirror for output resistance
-XNa     oa    oa    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNbo    sg    oa    vss   vss   sky130_fd_pr__nfet_01v8 W=2 L=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNa     oa    oa    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XNbo    sg    oa    vss   vss   sky130_fd_pr__nfet_01v8_lvt W=8 L=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Slice, 1/16 of the code-15 sink, degenerated like the main sink. It is
 * lvt because the OTA's output stays in saturation only up to about 0.8 V at
 * ff, 1.62 V and 85 C, where a regular nfet needed 0.89 V at its gate and
 * the loop's gain at low frequencies fell to 2.4.
-XNsl    hn    sg    rsl   vss   sky130_fd_pr__nfet_01v8_lvt W=88 L=0.5 ad=25.5 as=25.5 pd=176.6 ps=176.6
-XRsl    rsl   ssl   vss   sky130_fd_pr__res_high_po_5p73 L=1
-XSsl    ssl   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=18.7 L=0.15 ad=5.42 as=5.42 pd=37.98 ps=37.98
+XNsl    hn    sg    rsl   vss   sky130_fd_pr__nfet_01v8_lvt W=88 L=0.5 m=3 ad=25.5 as=25.5 pd=176.6 ps=176.6
+XRsla   rsl   ssl   vss   sky130_fd_pr__res_high_po_5p73 L=1
+XRslb   rsl   ssl   vss   sky130_fd_pr__res_high_po_5p73 L=1
+XRslc   rsl   ssl   vss   sky130_fd_pr__res_high_po_5p73 L=1
+XSsl    ssl   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=18.7 L=0.15 m=3 ad=5.42 as=5.42 pd=37.98 ps=37.98
 XDsg    sg    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * The head's common mode is resistive up to about 40 MHz (the source and
