@@ -86,7 +86,6 @@ XSnb    nbs   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 ad=0.29 a
 XNc     ncd   nb    ncs   vss   sky130_fd_pr__nfet_01v8 W=16 L=4 m=12 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XNcc    pref  nb    ncd   vss   sky130_fd_pr__nfet_01v8_lvt W=40 L=0.5 m=18 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XSnc    ncs   pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XSncb   ncbs  uon   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XDnb    nb    pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * Reference cell, 240 uA, a 9/25 copy of the LSB cell with its switch, its
@@ -115,15 +114,21 @@ XUpg    pg    pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.
 * conductance of L=0.5, which turned the supply's swing at the drains into
 * 5% of head current. lvt for headroom. The switches are regular pfets,
 * because lvt ones leak 5 uA at 85 C. The kit's resistors ignore mult, so
-* each bit has its own unit resistors.
+* each bit has its own unit resistors. A keeper holds an off bit's source
+* at hp, so that its device carries nothing. Left floating, those sources
+* leaked down through their devices for microseconds after a wake-up and
+* pulled pg with them, and the head current crept by 0.01% a microsecond
+* through the servo's settling.
 XSp0    sp0   onp0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp0a   sp0   rp0   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XPd0    hp    pg    rp0   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=2 ad=58 as=58 pd=400.58 ps=400.58
+XKp0    sp0   onp0  hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XSp1    sp1   onp1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp1a   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp1b   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XPd1    hp    pg    rp1   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=4 ad=58 as=58 pd=400.58 ps=400.58
+XKp1    sp1   onp1  hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XSp2    sp2   onp2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp2a   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
@@ -131,6 +136,7 @@ XRp2b   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp2c   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp2d   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XPd2    hp    pg    rp2   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=8 ad=58 as=58 pd=400.58 ps=400.58
+XKp2    sp2   onp2  hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XSp3    sp3   onp3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp3a   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
@@ -142,6 +148,7 @@ XRp3f   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp3g   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp3h   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XPd3    hp    pg    rp3   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=16 ad=58 as=58 pd=400.58 ps=400.58
+XKp3    sp3   onp3  hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
 * Main sink from hn, 94% of the source
@@ -227,8 +234,11 @@ XSn3    sn3   onn3  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=8 ad=5.8 a
 * head's drop. The sense resistor only isolates the port from hn.
 XRsn    hn    sm    vss   sky130_fd_pr__res_high_po_0p35 L=2
 
-* 0.40 V reference, 5 uA of iref in 80 kohm of poly, free of the supply
-XRref   vref  vss   vss   sky130_fd_pr__res_high_po_0p35 L=70
+* Reference near 0.35 V, 5 uA of iref in 67 kohm of poly, free of the
+* supply. It spreads with the poly alone, from 0.32 V at ff to 0.39 V at
+* ss and 85 C, and is set where the pair's tail at ss_cold and the sink at
+* ff with 1.62 V keep about equal margins.
+XRref   vref  vss   vss   sky130_fd_pr__res_high_po_0p35 L=67
 * pole at 3.5 MHz keeps the reference leg's noise off the slice
 XCref   vref  vss   sky130_fd_pr__cap_mim_m3_1 W=22 L=22
 
