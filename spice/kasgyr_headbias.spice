@@ -52,6 +52,26 @@ XLb3n   nand3 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 XLi3p   onn3  onp3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLi3n   onn3  onp3  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* Keeper enables, keep high while the bit is off and pd is low. In
+* power-down the keepers are open, so that an off switch and an off DAC
+* device stand in series between vdd and hp.
+XLk0p   kps0  imr0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLk0q   keep0 pd    kps0  vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLk0n   keep0 imr0  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLk0m   keep0 pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLk1p   kps1  imr1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLk1q   keep1 pd    kps1  vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLk1n   keep1 imr1  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLk1m   keep1 pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLk2p   kps2  imr2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLk2q   keep2 pd    kps2  vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLk2n   keep2 imr2  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLk2m   keep2 pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLk3p   kps3  imr3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLk3q   keep3 pd    kps3  vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLk3n   keep3 imr3  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XLk3m   keep3 pd    vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * ---------------------------------------------------------------------------
 * iref diode and unit legs
 * ---------------------------------------------------------------------------
@@ -122,13 +142,13 @@ XUpg    pg    pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=0.42 L=1 ad=0.12 as=0.
 XSp0    sp0   onp0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=2 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp0a   sp0   rp0   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XPd0    hp    pg    rp0   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=2 ad=58 as=58 pd=400.58 ps=400.58
-XKp0    sp0   onp0  hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKp0    sp0   keep0 hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XSp1    sp1   onp1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=4 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp1a   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp1b   sp1   rp1   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XPd1    hp    pg    rp1   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=4 ad=58 as=58 pd=400.58 ps=400.58
-XKp1    sp1   onp1  hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKp1    sp1   keep1 hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XSp2    sp2   onp2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=8 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp2a   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
@@ -136,7 +156,7 @@ XRp2b   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp2c   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp2d   sp2   rp2   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XPd2    hp    pg    rp2   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=8 ad=58 as=58 pd=400.58 ps=400.58
-XKp2    sp2   onp2  hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKp2    sp2   keep2 hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 XSp3    sp3   onp3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=32 L=0.15 m=16 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XRp3a   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
@@ -148,7 +168,7 @@ XRp3f   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp3g   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XRp3h   sp3   rp3   vss   sky130_fd_pr__res_high_po_5p73 L=4.8
 XPd3    hp    pg    rp3   vdd   sky130_fd_pr__pfet_01v8_lvt W=200 L=1 m=16 ad=58 as=58 pd=400.58 ps=400.58
-XKp3    sp3   onp3  hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XKp3    sp3   keep3 hp    vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---------------------------------------------------------------------------
 * Main sink from hn, 94% of the source
