@@ -786,3 +786,192 @@ clock that meets 3 us. At 55.6 MHz the servo's error at the first strobe
 left the trimmed output 20.8 mV off at ss_cold without mismatch, so
 52.6 MHz is the fastest clock kept. After note 41 the rows at both ends
 pass in the sign-off run, and the fast end was not searched again.
+
+46. Common-mode loop on the pair's gate level
+=============================================
+
+The common-mode loop held the head's midpoint at 0.60 V, so hn rose at low
+codes, and at ss_cold the pair's tail lost its headroom (21.85 dB at code
+2). The loop now senses hn itself, through a 2 kohm resistor that only
+isolates the sense port, and holds it at a reference of 5 uA of iref in
+67 kohm of poly. hp alone moves with the head's drop, so the pair sees the
+same bias at every code. The codes bench gives a worst gain over codes 3 to 15 of 25.93 dB at
+ss_cold (run codes4_sscold) and 24.93 dB at ff_hot at 1.62 V (run
+codes4_ff162), with the tail at least 58 mV above saturation at ss_cold.
+
+The reference has no supply term and spreads with the poly's corner and
+temperature alone. A deck of the head bias with a 41 ohm head at code 12
+gave the levels in the table below, -9% to +13% about tt, where the former
+reference spread by -14% to +19% over the same cases.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - vref (V)
+     - hn (V)
+   * - tt
+     - 0.351
+     - 0.353
+   * - ss_cold
+     - 0.372
+     - 0.373
+   * - ss_hot
+     - 0.396
+     - 0.397
+   * - ff_hot
+     - 0.326
+     - 0.329
+   * - ff_hot at 1.62 V
+     - 0.318
+     - 0.322
+   * - ss_cold at 1.98 V
+     - 0.381
+     - 0.382
+
+The level trades the pair's tail at ss_cold against the sink at ff and
+1.62 V. With 80 kohm (0.415 V at tt) the tail kept no margin at ss_cold,
+with 70 kohm it kept 43 mV (codes bench, ss_cold), and 67 kohm leaves
+58 mV to the tail and 53 mV to the sink at ff and 1.62 V (codes bench, run
+codes4_sscold, and head_codes bench, run hc4_ff162).
+
+Two faults of the loop showed on the way. The OTA's W = 2, L = 4 mirror
+diode sat near 0.8 V, above the sensed hn of 0.33 V by more than the lvt
+input pair's Vsg, so the diode side's input device ran at the edge of
+triode and hn settled 30 mV below the reference at ff and 1.62 V. The
+mirror is now lvt, W = 8, L = 2, and hn follows the reference within 4 mV.
+The OTA's output device also left saturation at code 15 at ff and 1.62 V
+(-27 mV of margin), because the slice needed 0.81 V at its gate. The slice
+is now three times wider and needs 0.61 V there. The cmloop bench, now at
+codes 12 and 15, gives at code 15 a loop gain at 1 kHz of 32.8 dB and 88.5
+degrees of margin at ff_hot at 1.62 V, and at least 84.0 degrees at either
+code over the four corners (runs cm5_*).
+
+47. Head current against its code
+=================================
+
+The head current is the source DAC's, so its accuracy is that of the
+chain from the iref diode through Pub, Nb, Nc and the reference cell to
+the DAC. Each stage's drain voltage followed the supply or the code while
+its reference stayed put. Three attempts were made, judged by the head
+current at codes 12 and 15 against 8.00 and 10.00 mA over the four
+corners and the two supply crossings.
+
+1. The DAC's poly was cut from 462 to 231 ohm a cell and its switches
+   doubled, for the source's headroom with hn held low, with L = 0.5 as
+   before. Code 12 gave 7.84 to 9.09 mA (head bias deck), worse than the
+   7.71 to 8.70 mA before, because lighter degeneration raised the DAC's
+   output conductance against the diode reference.
+2. The reference cell's drain was held at one lvt Vsg above vref by a
+   cascode, with a pfet follower from the cascode's far end back to the
+   gate. pref spans 0.5 to 1.2 V over the cases and the follower's Vsg
+   moves against it, so Nc's drain fell to 0.02 V at ss_cold and code 15
+   gave 2.63 mA there (head bias deck). It was dropped.
+3. The DAC and its reference cell went to L = 1 with 0.26 V of
+   degeneration (345 ohm of poly and a 52 ohm switch a cell), Pub got an
+   lvt cascode with its gate on irp, so that its Vsd no longer follows
+   vdd, Nc got a wide lvt cascode with its gate on nb, and the reference
+   poly was set for 8.00 mA at tt. The head_codes bench gives the errors
+   below (runs hc4_*).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Code 12 (%)
+     - Code 15 (%)
+   * - tt
+     - +0.09
+     - -0.17
+   * - ss_cold
+     - -3.17
+     - -3.44
+   * - ss_hot
+     - -1.61
+     - -1.91
+   * - ff_hot
+     - +3.48
+     - +3.18
+   * - ff_hot at 1.62 V
+     - +0.37
+     - +0.05
+   * - ss_cold at 1.98 V
+     - -0.18
+     - -0.41
+
+The 5% limit is met and the 3% budget is missed by 0.5% at ss_cold and
+ff_hot. The spread follows the process, not the supply. At code 12 the
+head bias deck splits it into the bench's own iref source, whose 1 Mohm
+adds 0.38 to 0.91 uA to the diode's 20 uA with its voltage (2.6%), Pub
+against the diode (1.2%), Nc against Nb (0.8%) and the DAC against its
+reference cell (2.3%). The last is what a reference cell whose drain
+follows hp would remove, and attempt 2 shows that a follower cannot give
+it the range. It needs an amplifier that holds the reference's drain at
+hp and still slews the DAC gates within the Start phase.
+
+48. DAC gate slew and the off bits at wake-up
+=============================================
+
+At L = 1 the DAC gates load pg with about 55 pF, against 16 pF before.
+With the 80 uA reference cell the wakeup bench gave a head current of 7.60
+mA at hold and 7.70 mA at 6 us at tt, short of its 8.00 mA, and a servo
+residue of 1.98 mV at ss_cold. A boost of four more reference cells and
+sixteen Nc units while byp was high brought pg down in time, but when it
+ended the boost units' gate charge landed on nb, pref fell to 0.22 V for
+half a microsecond and pulled pg down by 2 mV through its filter (a copy of
+the wakeup bench at ss_cold that recorded the head bias's nodes). The
+reference cell now runs at 240 uA all the time, 0.3 mW more at tt, with no
+switch to end.
+
+The head current still crept up by 0.9 uA between the end of fast settle
+and the first strobe. A transient of the head bias alone showed pg falling
+50 uV a microsecond with nothing leaking into it. The sources of the off
+bits float behind their switches, and after a wake-up they leaked down
+through their own devices for microseconds and drew pg with them through
+the devices' gate capacitance. A keeper nfet now holds an off bit's source
+at hp, which leaves its device with no drain-source voltage. The creep is
+0.10 uA (wakeup bench, ss_cold).
+
+49. Servo residue with the new head bias
+========================================
+
+The wakeup bench's servo residue at ss_cold is 1.52 mV against the 1.0 mV
+of the servo_residue row, and 1.86 and 0.80 mV at the two ends of the
+clock range (run wk7_sscold), where the former head bias gave 0.73, 0.71
+and 0.62 mV (scratch copies of the same deck). At tt it is 0.21 mV. The
+head current is flat from hold on, within 0.1 uA, so the creep of note 48
+was not the cause. The first stage's output stands at 1.46 mV at the end
+of fast settle, against 1.13 mV before, and rises to 1.65 mV after it
+where it used to fall. The normal loop then decays it as before, with a
+time constant near 0.7 us.
+
+Scratch copies of the wakeup bench at ss_cold, each with one part of the
+head bias changed, put the cause in neither half alone. The new source
+with the former midpoint loop gave 1.20 mV, the former source with the new
+loop 1.38 mV, the new design with hn raised to the former 0.44 V 1.36 mV,
+with the loop's crossover halved 1.44 mV, with the former OTA mirror and
+slice 1.48 mV, and with the loop sensing the midpoint above 50 kHz through
+capacitors 1.82 mV. Note 41 found the state handed over at hold to be the
+lever, and a later hold cut the residue by three there, but the controller
+is outside the head bias. The cause is not yet found.
+
+50. Common-mode rejection with hn held low
+==========================================
+
+The cmrr bench gives 28.6 to 29.8 dB over its ten seeds at tt (run
+cmrr1_tt), against 41.8 dB before, so the stretch row's 40 dB is missed.
+An .ac of the same chain without mismatch, with a current injected at hp
+and then at hn, gave each terminal's admittance at 100 MHz from the
+impedance matrix. hp presents 0.58 mS and 5.6 pF, where it presented
+0.94 mS and 4.0 pF, because the L = 1 DAC has more drain and gate-drain
+capacitance and less coupling through pg. hn presents 2.50 mS and 4.3 pF,
+where it presented 1.35 mS and 4.3 pF. With the head bias deck's
+reference resistor raised so that hn sits higher, hn's conductance fell
+to 1.92, 1.71 and 1.42 mS at 75, 80 and 90 kohm, so it follows hn's
+level. It did not follow the loop's sense resistor (2 to 200 kohm), its
+crossover (integrator doubled or quadrupled), the slice's width, the
+sink's width or length, or a doubled sink filter capacitor. A 1.6 pF
+capacitor from hn to ground, which matches the capacitances, brings the
+figure to 31.6 dB at 67 kohm and to 41.5 dB only with hn near 0.47 V,
+where the pair's tail has no headroom at ss_cold. The element whose
+conductance rises as hn falls was not isolated, so no balance was put in.
