@@ -962,16 +962,20 @@ The cmrr bench gives 28.6 to 29.8 dB over its ten seeds at tt (run
 cmrr1_tt), against 41.8 dB before, so the stretch row's 40 dB is missed.
 An .ac of the same chain without mismatch, with a current injected at hp
 and then at hn, gave each terminal's admittance at 100 MHz from the
-impedance matrix. hp presents 0.58 mS and 5.6 pF, where it presented
+impedance matrix (a scratch copy of the bench). hp presents 0.58 mS and 5.6 pF, where it presented
 0.94 mS and 4.0 pF, because the L = 1 DAC has more drain and gate-drain
 capacitance and less coupling through pg. hn presents 2.50 mS and 4.3 pF,
 where it presented 1.35 mS and 4.3 pF. With the head bias deck's
 reference resistor raised so that hn sits higher, hn's conductance fell
-to 1.92, 1.71 and 1.42 mS at 75, 80 and 90 kohm, so it follows hn's
+to 1.92, 1.71 and 1.42 mS at about 75, 80 and 90 kohm, so it follows hn's
 level. It did not follow the loop's sense resistor (2 to 200 kohm), its
 crossover (integrator doubled or quadrupled), the slice's width, the
 sink's width or length, or a doubled sink filter capacitor. A 1.6 pF
 capacitor from hn to ground, which matches the capacitances, brings the
 figure to 31.6 dB at 67 kohm and to 41.5 dB only with hn near 0.47 V,
-where the pair's tail has no headroom at ss_cold. The element whose
-conductance rises as hn falls was not isolated, so no balance was put in.
+where the pair's tail has no headroom at ss_cold. A deck of the head bias
+alone at tt and code 12, with zero-volt meters in the drains at hn, put
+2.0 of hn's 2.6 mS in the sink bits that are on (1.34 mS in bit 3) and
+0.47 mS in the slice, and 1.8 mS in all at 80 kohm. The sink's drains sit
+about 0.23 V above its light degeneration with hn at 0.35 V, and its
+output conductance at 100 MHz rises as that falls. No balance was put in.
