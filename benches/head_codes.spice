@@ -36,10 +36,10 @@ while code < 16
   let bit1 = floor(code / 2) - 2 * floor(code / 4)
   let bit0 = code - 2 * floor(code / 2)
   foreach chain xa xa30 xa60
-    alter v.$chain.vimr3 dc = bit3 * supply
-    alter v.$chain.vimr2 dc = bit2 * supply
-    alter v.$chain.vimr1 dc = bit1 * supply
-    alter v.$chain.vimr0 dc = bit0 * supply
+    alter v.{$chain}.vimr3 dc = bit3 * supply
+    alter v.{$chain}.vimr2 dc = bit2 * supply
+    alter v.{$chain}.vimr1 dc = bit1 * supply
+    alter v.{$chain}.vimr0 dc = bit0 * supply
   end
   op
   set n = "$&code"
@@ -79,10 +79,10 @@ while code < 16
       while bit < 4
         set b = "$&bit"
         if floor(code / 2^bit) - 2 * floor(code / 2^(bit + 1)) > 0.5
-          let vsd = v(xa$suffix.xana.xhead.rp{$b}) - v(hp$suffix)
-          let vsat = abs(@m.xa$suffix.xana.xhead.xpd{$b}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
-          let vds = v(hn$suffix) - v(xa$suffix.xana.xhead.rn{$b})
-          let nsat = abs(@m.xa$suffix.xana.xhead.xnd{$b}.msky130_fd_pr__nfet_01v8[vdsat])
+          let vsd = v(xa{$suffix}.xana.xhead.rp{$b}) - v(hp$suffix)
+          let vsat = abs(@m.xa{$suffix}.xana.xhead.xpd{$b}.msky130_fd_pr__pfet_01v8_lvt[vdsat])
+          let vds = v(hn$suffix) - v(xa{$suffix}.xana.xhead.rn{$b})
+          let nsat = abs(@m.xa{$suffix}.xana.xhead.xnd{$b}.msky130_fd_pr__nfet_01v8[vdsat])
           if vsd < vsd_source
             let vsd_source = vsd
           end
