@@ -25,6 +25,12 @@ and the DAC are mirrored from the host's 20 uA reference. A Verilog-A model
 of the read path, fitted to block benches at each corner, serves the
 records that are too long for transistor simulation (section 8).
 
+The head bias holds hn, the pair's gate level, at a poly reference near
+0.35 V, so the pair's bias is the same at every head code and only hp moves
+with the head's drop. A power-on reset holds the controller in its
+power-down state while the supply is low, and the controller holds the
+head code from pd's fall to its rise.
+
 2. Pins
 =======
 
@@ -50,7 +56,8 @@ The macro has the following pins.
      - 20 uA reference sunk by the host; stays on in power-down
    * - imr[3:0]
      - digital in
-     - head current code, 0.667 mA a step; change only while pd is high
+     - head current code, 0.667 mA a step; held by the controller from
+       pd's fall to its rise
    * - pd
      - digital in
      - power-down, high is off; its fall starts the wake-up
@@ -76,7 +83,9 @@ The figures of section 4 hold under the conditions below.
    * - Temperature
      - -20 to 85 C
    * - Head
-     - 41 ohm, 1 pF from each terminal to ground, 8 mA (code 12)
+     - 30 to 60 ohm, 1 pF from each terminal to ground, any code whose
+       drop (hp - hn) is at most 0.45 V (section 7); the figures of
+       section 4 hold a 41 ohm head at 8 mA (code 12)
    * - Output load
      - 0.5 pF on each output
    * - Controller clock
@@ -107,6 +116,13 @@ Verilog-A model. Noise is an estimate from .noise.
 
 The sign-off run's own table, with each row's worst value against its
 limit, is in the README.
+
+The noise row includes the drawn gate resistance of the pair, which the
+capacitance-only extraction leaves out. The noise bench puts a resistor in
+series with each gate of M1 and M2, computed from the layout's fingers and
+contacts and the kit's poly sheet and contact resistance of the corner
+(8.95 ohm a gate at tt before its temperature coefficient). It adds about
+0.57 nV/rtHz at 20 MHz in quadrature.
 
 Gain and input noise at tt and the two extreme corners are shown below,
 from the ac and noise benches of the same sign-off run.
@@ -184,16 +200,52 @@ wakeup and trim runs at 42.6 to 62.5 MHz made before T5/T6 were resized
 without mismatch. The resize lowered the servo's error at the first
 strobe, and the fast end has not been searched again since.
 
-The controller is reset by pd alone, so pd must be high while vdd ramps
-and must fall only once vdd is within its range. The powerup bench ramps
-vdd from 0 in 2 us with pd high, clk running and iref and imr[3:0] at their
-levels, and releases pd 2 us after the ramp. Its wake-up from pd's fall
-(row wakeup_powerup) is 2.566 us at tt in the sign-off run, the same as
-with no ramp. If pd is low while vdd ramps, the controller is never reset.
-In co-simulation rdy then never rises and the output stays at an end of
-the DAC's span (design notes, "Supply ramp with pd low"). In silicon the
-registers would start in an arbitrary state, and rdy could rise at once
-with an untrimmed code.
+A power-on reset cell (kasgyr_por) holds the controller in its power-down
+state (rdy low, DAC at reset, clock gated) while vdd is low. After its
+release a wake-up starts only on a fall of pd, never on the release
+itself, because on a slow ramp the release comes well below 1.62 V, where
+the bias and the iref mirrors do not yet work and a search would store an
+end code. The table below gives the cell's levels on 200 us ramps (por
+bench, sign-off run).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Release (V)
+     - Re-assert (V)
+     - Hysteresis (mV)
+   * - tt
+     - 1.307
+     - 1.179
+     - 128
+   * - ss_cold
+     - 1.458
+     - 1.355
+     - 103
+   * - ss_hot
+     - 1.065
+     - 0.876
+     - 189
+   * - ff_hot
+     - 1.107
+     - 0.934
+     - 173
+
+pd must fall once vdd is within its range and the reset has released. On
+a fast ramp the release lags the supply, at ss_cold until the end of a
+2 us ramp, so pd should fall at least 1 us after vdd reaches 1.62 V. A fall
+of pd before the release leaves the controller in power-down until pd is
+pulsed again. With pd low through the ramp, rdy stays low until pd is
+pulsed. Three benches cover the sequence, each from a supply ramp with clk
+running and iref and imr[3:0] at their levels. The powerup bench ramps vdd
+in 2 us with pd high and releases pd 2 us after the ramp (row
+wakeup_powerup). The powerup_pd_low bench holds pd low through the ramp and
+pulses it from 5.0 to 5.5 us (rows powerup_pd_low_rdy and
+wakeup_powerup_pd_low). The por_hold bench holds vdd at the reset's own
+release level for 20 us or more with pd low (row por_hold_rdy). rdy was
+never high before the pulse, nor at the release level, and the wake-up from
+the pulse's fall is the wakeup row's (section 4).
 
 The trimmed offset's spread over mismatch is taken from a longer run than
 the sign-off's five seeds a corner, at the two corners with the largest
@@ -214,14 +266,30 @@ power-down current (row pd_current in section 4) is the supply current of
 the analog blocks from a transient with clk running, plus the controller's
 leakage, which is estimated from the kit's ff_100C_1v95 Liberty on a Yosys
 mapping of the controller, because ngspice runs the controller in Icarus.
-imr[3:0] must change only while pd is high. A rising pd takes effect at
-once, and a falling pd starts the wake-up of section 5.
+The power-on reset cell draws about 0.2 uA of it. The controller holds
+imr[3:0] in a latch that is open while pd is high, so a change of the pins
+while the macro reads takes effect at the next wake-up, which trims at the
+new code. A rising pd takes effect at once, and a falling pd starts the
+wake-up of section 5.
 
 7. Head current
 ===============
 
 The head current is set by imr[3:0] in steps of a sixteenth of the current
-at code 15, mirrored from iref. The current at each code is given below,
+at code 15 (0.667 mA), mirrored from iref through a chain whose mirrors are
+cascoded, so that the current follows the process but not the supply. The
+common-mode loop holds hn at about 0.35 V, so hp sits above it by the
+head's own drop. A head of 30 to 60 ohm may take any code whose drop is at
+most 0.45 V, which is every code on a 30 or 41 ohm head and codes 1 to 11
+(up to 7.3 mA) on a 60 ohm head. Over that range the head's source and
+sink stay saturated at 1.62 V at ss_cold and ss_hot (rows head_source_margin
+and head_sink_margin), and the gain over codes 3 to 15 stays within 24 to
+28 dB at ss_cold and at ff with 1.62 V and 85 C (rows gain_codes_slow,
+gain_codes_slow_top, gain_codes_fast_low_supply and
+gain_codes_fast_low_supply_top). Codes 12 and 15 are held within 5% of
+8 and 10 mA at the four corners and the two supply crossings (rows
+head_current_code12 and head_current_code15 and their crossing rows). Each
+row's figures are in section 4. The current at each code is given below,
 from the head_codes bench (``make user-figures``).
 
 .. include:: user_figures.inc
@@ -241,7 +309,10 @@ with one pole. Seen from x the
 gyrator is an inductance L = 1/(A1 g5 g3/Cg). The noise sources are the
 amplifier's input noise at x, Rb's thermal noise, the gyrator's output
 noise into x and the head bias's noise across the head. The output offset
-before trim is a constant at the outputs.
+before trim is a constant at the outputs. The model's amplifier noise is
+fitted to a front-end bench without the pair's gate resistance, which only
+the noise bench adds (section 4), so the model reads about 0.07 nV/rtHz
+low at 20 MHz.
 
 The model bench (benches/model.py) fits every parameter at the corner that
 it runs. Its block benches are the coupling capacitor alone, and the front
@@ -273,7 +344,7 @@ restoration of its own.
 9. Blocks
 =========
 
-The circuit has six analog blocks and one controller.
+The circuit has seven analog blocks and one controller.
 
 .. list-table::
    :header-rows: 1
@@ -284,10 +355,10 @@ The circuit has six analog blocks and one controller.
      - beta multiplier at L = 2 on a 3.4 kohm res_high_po, start-up,
        power-down, output diode of twenty lvt tail units
    * - kasgyr_headbias
-     - iref diode, 4-bit pfet DAC into hp, nfet sink from hn with a slice
-       driven by a one-stage OTA that holds the head's common mode at 0.6 V;
-       a 48 pF filter on the sink's gate balances hp and hn at signal
-       frequencies
+     - iref diode, 4-bit lvt pfet DAC at L = 1 into hp with cascoded
+       reference mirrors and keepers on the off bits, nfet sink from hn
+       with a slice driven by a one-stage OTA that holds hn at 5 uA in
+       67 kohm of poly; a 48 pF filter on the sink's gate
    * - kasgyr_inpair
      - pfet_01v8 pair at L = 0.2 with lvt cascodes, 3.1 mA tail of lvt
        units, 250 ohm res_high_po loads
@@ -299,8 +370,13 @@ The circuit has six analog blocks and one controller.
        cell from iref
    * - kasgyr_comp
      - pfet-input StrongARM with an SR latch
+   * - kasgyr_por
+     - power-on reset: seven-diode divider with MIM capacitors, an nfet on
+       its three-sevenths tap against a long lvt pull-up chain, hysteresis
+       nfet, output inverter
    * - kasgyr_ctrl
-     - wake-up sequencer and SAR search (rtl/kasgyr_ctrl.sv)
+     - wake-up sequencer, SAR search, arming latch for the power-on reset,
+       latch that holds the head code (rtl/kasgyr_ctrl.sv)
 
 10. Core layout
 ===============
@@ -332,10 +408,11 @@ diffusion are tied to the neighbouring region.
      - Arrangement
    * - XM1, XM2
      - one row of 120 fingers of 20/0.2 um, ABBA by finger pairs around
-       their drains, in one well on the common source
+       their drains, in one well on the common source; every gate finger
+       contacted at both ends
    * - XMCA, XMCB
      - 30, 60 and 30 fingers of 20/0.35 um, pfet_01v8_lvt, in three wells on
-       their sources (A, B, A)
+       their sources (A, B, A); gates contacted at both ends
    * - XMT
      - 300 units of 16/2 um, pfet_01v8_lvt, in five rows of 60
    * - XMG3, XMG4 and XMG5, XMG6
