@@ -202,6 +202,118 @@ half on hp would sit 0.33 to 0.41 V above the other, and its common source
 would need 1.79 V at ss_cold and 10 mA, above the 1.62 V supply. The
 conversion was found at the head terminals (DR13) in any case.
 
+Review of the drawn core and of the operating space
+===================================================
+
+Once every binding row was met with the core drawn, the landed design was
+read again, with runs that no bench of the project made then (the gain at
+every head code, the common-mode loop at code 15, the head current over the
+corners), and the plan for what follows it (head codes and heads of 30 to
+60 ohm, a power-on reset, a second gain setting) was read before it was
+built. The table below keeps each fault that held, with the fix and the
+run that covers it. Figures are from the extracted core unless they say
+otherwise, and the rows named are those of signoff/kasgyr.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR18
+     - Gain at low head codes at ss_cold: 21.85 dB at code 2 and 23.09 dB
+       at code 4. The common-mode loop held the head's midpoint at 0.60 V,
+       so hn rose at low codes and the pair's tail lost its headroom.
+     - medium
+     - The loop holds hn at 5 uA of iref in 67 kohm of poly (0.35 V at
+       tt, 0.32 to 0.40 V over the corners and crossings), so the pair
+       sees the same bias at every code.
+     - rows gain_codes_slow, gain_codes_slow_top,
+       gain_codes_fast_low_supply and gain_codes_fast_low_supply_top
+       (codes bench, codes 3 to 15)
+   * - DR19
+     - Common-mode OTA in triode at code 15 at ff, 1.62 V, 85 C, with a
+       loop gain of 5.1 dB at 1 kHz.
+     - medium
+     - lvt OTA mirror of W = 8, L = 2 and a slice three times wider, so
+       the slice needs 0.61 V at its gate.
+     - rows cmloop_pm_code15, cmloop_gain_code15 and their ff, 1.62 V
+       rows (cmloop bench at codes 12 and 15)
+   * - DR20
+     - Noise row without the pair's gate resistance, about 27 ohm a gate
+       with fingers contacted at one end.
+     - low
+     - Every finger of the pair and the cascodes contacted at both ends
+       (8.95 ohm a gate at tt). The noise bench puts the drawn resistance,
+       computed from the layout and the kit's poly figures, in series with
+       each gate.
+     - row noise (noise bench, figure noise_gate_nv)
+   * - DR21
+     - Head current against its code: 7.71 to 8.70 mA at code 12 and 9.61
+       to 10.83 mA at code 15 over the corners.
+     - medium
+     - DAC and reference cell at L = 1, cascodes on the iref mirror and
+       the pfet-to-nfet step. The remaining spread follows the process.
+     - rows head_current_code12 and head_current_code15 at the four
+       corners and both supply crossings (head_codes bench)
+   * - DR22
+     - Supply ramp with pd low: the controller was never reset.
+     - medium
+     - Power-on reset cell kasgyr_por; the controller's reset is pd or the
+       power-on reset.
+     - rows por_release, por_hysteresis, por_current (por bench),
+       powerup_pd_low_rdy and wakeup_powerup_pd_low (powerup_pd_low bench)
+   * - DR23
+     - A power-on reset that starts the wake-up on its own release runs
+       the search at a supply where the DAC is dead.
+     - high
+     - An arming latch, cleared by the power-on reset and set only by a
+       high pd, so a wake-up starts only on a fall of pd after the
+       release.
+     - row por_hold_rdy (supply held at the release level); the planted
+       fault por_wake_on_release; the controller's testbench
+   * - DR24
+     - Second gain setting by a load ratio lowers the output pole and
+       grows the DAC step.
+     - high
+     - Planned as source degeneration between split tails, with the
+       degeneration in for the normal setting. The gain setting is not
+       built yet.
+     - none yet; rows on the step, f_high and the trimmed offset in the
+       high setting come with it
+   * - DR25
+     - Head source headroom with hn held low and a 60 ohm head at code 15.
+     - medium
+     - The head's drop is limited to 0.45 V. The DAC's poly is 345 ohm and
+       its switches doubled, with no cascode on the source.
+     - rows head_source_margin and head_sink_margin, 30, 41 and 60 ohm
+       heads at ss_cold and ss_hot (head_codes bench)
+   * - DR26
+     - Supply rejection criterion set at the head rather than at the
+       pair's gates.
+     - medium
+     - The criterion is x - hn at the pair's gates, which the psrr bench
+       prints. The source's gate stays referred to vdd.
+     - rows psrr_20mhz and psrr_100mhz (psrr bench)
+   * - DR27
+     - CI time with every block extracted and the new rows.
+     - low
+     - One wakeup record took 2 min 16 s at tt with the core extracted
+       (three records run side by side on 8 cores). The per-code gain is
+       one .ac over copies of the chain, and long seed runs stay in make
+       targets.
+     - CI time recorded with the results table
+   * - DR28
+     - imr or gsel changed while the macro reads.
+     - low
+     - The controller holds imr[3:0] in a latch that is open only while pd
+       is high or the power-on reset asserts.
+     - the controller's testbench (the pins changed three times during a
+       read)
+
 Changes since the review
 ========================
 
