@@ -96,7 +96,7 @@ eye: build extract
 # Every corner-free row's bench once at the four supply and passive
 # crossings, for the datasheet's minimum and maximum columns
 CROSSINGS_RUN := signoff sim benches/crossings.toml ac noise gyrator cmloop dac startup cmrr pd model
-CROSSINGS_RUN += wakeup trim --corner ff_lowv,ss_highv,ff_rhigh,ss_rlow --samples 0
+CROSSINGS_RUN += psrr por por_hold wakeup trim --corner ff_lowv,ss_highv,ff_rhigh,ss_rlow --samples 0
 crossings: build extract
 	$(CROSSINGS_RUN) -j $(JOBS) --out build/signoff/crossings
 
