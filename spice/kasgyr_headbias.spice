@@ -27,30 +27,39 @@ XLuin   uon   unon  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as
 XLa0p   onp0  imr0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLb0p   onp0  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLa0n   onp0  imr0  nand0 vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLb0n   nand0 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLi0p   onn0  onp0  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb0n   nand0 pdb   vsq   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi0p   onn0  onp0  vdq   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLi0n   onn0  onp0  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 XLa1p   onp1  imr1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLb1p   onp1  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLa1n   onp1  imr1  nand1 vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLb1n   nand1 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLi1p   onn1  onp1  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb1n   nand1 pdb   vsq   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi1p   onn1  onp1  vdq   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLi1n   onn1  onp1  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 XLa2p   onp2  imr2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLb2p   onp2  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLa2n   onp2  imr2  nand2 vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLb2n   nand2 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLi2p   onn2  onp2  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb2n   nand2 pdb   vsq   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi2p   onn2  onp2  vdq   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLi2n   onn2  onp2  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 XLa3p   onp3  imr3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLb3p   onp3  pdb   vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLa3n   onp3  imr3  nand3 vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLb3n   nand3 pdb   vss   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XLi3p   onn3  onp3  vdd   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLb3n   nand3 pdb   vsq   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLi3p   onn3  onp3  vdq   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLi3n   onn3  onp3  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Quiet rails for the on bits' switch gates. A source switch with its gate
+* on vss and a sink switch with its gate on vdd changed their on-resistance
+* with a supply ripple, which gave 0.35 and 0.39 mA of head current per volt
+* of vdd at 20 MHz. vsq follows vdd and vdq stays on vss above 1.6 MHz.
+XRsq    vsq   vss   vss   sky130_fd_pr__res_high_po_0p35 L=4.2
+XCsq    vdd   vsq   sky130_fd_pr__cap_mim_m3_1 W=100 L=100
+XRdq    vdd   vdq   vss   sky130_fd_pr__res_high_po_0p35 L=4.2
+XCdq    vdq   vss   sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 
 * Keeper enables, keep high while the bit is off and pd is low. In
 * power-down the keepers are open, so that an off switch and an off DAC
@@ -246,6 +255,20 @@ XRn3f   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
 XRn3g   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
 XRn3h   rn3   sn3   vss   sky130_fd_pr__res_high_po_5p73 L=0.85
 XSn3    sn3   onn3  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=8 ad=5.8 as=5.8 pd=40.58 ps=40.58
+
+* ---------------------------------------------------------------------------
+* Balance of the head terminals
+* ---------------------------------------------------------------------------
+* At signal frequencies hn presents the sink's 2.1 mS to vss and hp the
+* source's 0.57 mS and 2.5 pF to vdd. hp gets the sink's conductance to vss
+* and hn the source's admittance to vdd, each through a capacitor that
+* carries no DC, so that a common-mode signal and a supply ripple both move
+* the two terminals alike. Sized for code 12 over the four corners.
+XRbp    hp    hpb   vss   sky130_fd_pr__res_high_po_5p73 L=7.75
+XCbp    hpb   vss   sky130_fd_pr__cap_mim_m3_1 W=104 L=104 m=4 mult=4
+XRbn    hn    hnb   vss   sky130_fd_pr__res_high_po_5p73 L=16.9
+XCbn    vdd   hnb   sky130_fd_pr__cap_mim_m3_1 W=106 L=106 m=3 mult=3
+XCbd    vdd   hn    sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
 
 * ---------------------------------------------------------------------------
 * Common-mode loop
