@@ -264,7 +264,7 @@ XSn3    sn3   onn3  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=8 ad=5.8 a
 * and hn the source's admittance to vdd, each through a capacitor that
 * carries no DC, so that a common-mode signal and a supply ripple both move
 * the two terminals alike. Sized for code 12 over the four corners.
-XRbp    hp    hpb   vss   sky130_fd_pr__res_high_po_5p73 L=7.75
+XRbp    hp    hpb   vss   sky130_fd_pr__res_high_po_5p73 L=6.55
 XCbp    hpb   vss   sky130_fd_pr__cap_mim_m3_1 W=104 L=104 m=4 mult=4
 XRbn    hn    hnb   vss   sky130_fd_pr__res_high_po_5p73 L=16.9
 XCbn    vdd   hnb   sky130_fd_pr__cap_mim_m3_1 W=106 L=106 m=3 mult=3
