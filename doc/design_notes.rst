@@ -1134,3 +1134,104 @@ alone at tt and code 12, with zero-volt meters in the drains at hn, put
 0.47 mS in the slice, and 1.8 mS in all at 80 kohm. The sink's drains sit
 about 0.23 V above its light degeneration with hn at 0.35 V, and its
 output conductance at 100 MHz rises as that falls. No balance was put in.
+
+54. Supply rejection from the bit switches and the source's admittance
+======================================================================
+
+With the head bias of note 49 the psrr bench gave 28.5 dB at 20 MHz and
+25.7 dB at 100 MHz at tt, and 24.9 dB at 20 MHz at ss_cold, with x - hn at
+35.2 mV per volt at tt and 53.8 mV per volt at ss_cold (runs base_tt and
+base_corners). A scratch copy of the psrr bench at tt and code 12 held hp
+and hn at AC ground through 1 uF, with zero-volt meters in the drains of
+the source, the sink and the slice. A volt of vdd at 20 MHz drove 0.95 mA
+out of the source into hp and drew 0.40 mA into the sink from hn, while the
+source's own output conductance at hp is 0.57 mS. The rest came from the
+bit switches. The source's pfet switches have their gates on vss and the
+sink's nfet switches on vdd, so a ripple moves their overdrive and their
+on-resistance, and both currents rise together. That is a difference across
+the head, and it grows at the low supply, where the switches have the least
+overdrive.
+
+The on bits' switch gates now sit on two quiet rails, vsq for the source's
+switches (5 kohm to vss, 20 pF to vdd) and vdq for the sink's (5 kohm to vdd,
+20 pF to vss). The injection at hp fell to 0.59 mA per volt, its output
+conductance alone, and at hn to 0.05 mA per volt. x - hn at 20 MHz became
+22.0 to 23.6 mV per volt over the four corners (run rails1).
+
+What remains is the source's admittance to vdd, 0.57 mS and about 2 pF at
+hp. The two head terminals, the head between them, and their admittances to
+vdd and to vss form a bridge. A common-mode signal leaves no difference when
+the two terminals' total admittances match, and a supply ripple leaves none
+when each terminal's admittance to vdd is the same fraction of its total.
+Both hold when hn presents to vdd what hp presents to vdd, and hp presents
+to vss what hn presents to vss. hn therefore gets 1.03 kohm in series with
+68 pF to vdd and 1.9 pF to vdd, and hp gets 444 ohm in series with 87 pF to
+vss. No element carries DC. The values were fitted at the four corners with
+a linear model of the two terminals (their admittance matrix, the supply's
+injection into each, and the transfer from each to x, all taken from
+scratch copies of the psrr bench) and then run in the benches. The rows
+give the figures in the table below (run bal2, code 12).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 20 MHz (dB)
+     - 100 MHz (dB)
+     - x - hn, 20 MHz (mV/V)
+     - x - hn, 100 MHz (mV/V)
+   * - tt
+     - 44.6
+     - 35.2
+     - 5.3
+     - 15.8
+   * - ss_cold
+     - 43.0
+     - 38.0
+     - 6.5
+     - 11.5
+   * - ss_hot
+     - 49.1
+     - 35.4
+     - 3.2
+     - 15.6
+   * - ff_hot
+     - 46.3
+     - 34.0
+     - 4.3
+     - 17.8
+
+The rows of 40 and 30 dB and the 10 mV per volt at the gates are met. The
+budget of 5 mV per volt is missed at tt and ss_cold. The nfet shunt from hp
+with its gate coupled to vdd was not needed. The balance is set for code 12,
+and because the source's and the sink's conductances scale with the code,
+the rejection at other codes is lower and has not been run.
+
+55. Common-mode rejection over mismatch
+=======================================
+
+With the balance of note 54 first fitted for the nominal circuit, the cmrr
+bench gave 44.0 dB at tt without mismatch (run bal1) but 37.2 to 51.9 dB
+over its ten seeds (run cmrr10_tt). Once the systematic conversion was
+cancelled, mismatch set the figure. The admittance at hn at 100 MHz spread
+from 3.1 to 4.1 mS over ten seeds where hp's spread by 2% (scratch copies
+of the cmrr deck), because the sink's drains sit close to the edge of
+saturation and its output conductance follows small shifts of its bias.
+The same model put the nominal conversion to one side of the seeds' cloud.
+hp's balance resistor went from 512 to 444 ohm, which moves the nominal
+point to the cloud's centre. The bench then gave 55.4 dB without mismatch
+(run bal2) and 41.9 to 49.0 dB over the ten seeds (run cmrr10_b2).
+
+The balance costs gain and noise, because the added conductances load the
+head and a noise current at either terminal now divides more evenly between
+the two. The worst gain over codes 3 to 15 at ff, 1.62 V and 85 C fell from
+24.93 to 24.50 dB (run codes_b2) and gain_ff_low_supply from 24.96 to
+24.54 dB (run cmloop_ac_b2). The noise rose from 2.28 to 2.55 nV/rtHz at tt
+and from 2.49 to 2.56 nV/rtHz at ss_hot (run noise_b2). The two balance
+resistors add 0.13 and 0.08 nV/rtHz at tt. The rest is the common-mode
+loop's OTA, 1.56 nV/rtHz at tt, whose noise current reaches hn through the
+slice. Before the balance, hp's admittance was small against hn's and such
+a current stayed mostly at hn. Now it divides between the terminals, and
+about 1.6 times as much of it appears across the head. The common-mode
+loop keeps at least 74.3 degrees of margin (cmloop bench, ff_hot, run
+cmloop_ac_b2).

@@ -52,10 +52,12 @@ XLb3n   nand3 pdb   vsq   vss   sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.
 XLi3p   onn3  onp3  vdq   vdd   sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XLi3n   onn3  onp3  vss   vss   sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* Quiet rails for the on bits' switch gates. A source switch with its gate
-* on vss and a sink switch with its gate on vdd changed their on-resistance
-* with a supply ripple, which gave 0.35 and 0.39 mA of head current per volt
-* of vdd at 20 MHz. vsq follows vdd and vdq stays on vss above 1.6 MHz.
+* Quiet rails for the on bits' switch gates. With a source switch's gate on
+* vss and a sink switch's gate on vdd, a supply ripple moved their
+* on-resistance and gave 0.35 and 0.39 mA of head current per volt of vdd at
+* 20 MHz (scratch copy of the psrr bench, tt). Above 1.6 MHz vsq follows vdd
+* and vdq stays on vss. 5 kohm and 20 pF recover the 0.2 V step that the
+* switch gates' charge puts on a rail at wake-up within 0.5 us.
 XRsq    vsq   vss   vss   sky130_fd_pr__res_high_po_0p35 L=4.2
 XCsq    vdd   vsq   sky130_fd_pr__cap_mim_m3_1 W=100 L=100
 XRdq    vdd   vdq   vss   sky130_fd_pr__res_high_po_0p35 L=4.2
@@ -259,15 +261,22 @@ XSn3    sn3   onn3  vss   vss   sky130_fd_pr__nfet_01v8 W=20 L=0.15 m=8 ad=5.8 a
 * ---------------------------------------------------------------------------
 * Balance of the head terminals
 * ---------------------------------------------------------------------------
-* At signal frequencies hn presents the sink's 2.1 mS to vss and hp the
-* source's 0.57 mS and 2.5 pF to vdd. hp gets the sink's conductance to vss
-* and hn the source's admittance to vdd, each through a capacitor that
-* carries no DC, so that a common-mode signal and a supply ripple both move
-* the two terminals alike. Sized for code 12 over the four corners.
+* At signal frequencies hn presents the sink's 2.1 mS to vss, and hp the
+* source's 0.57 mS and 2.5 pF to vdd. hp gets a matching conductance to vss
+* and hn a matching admittance to vdd, each through a capacitor that carries
+* no DC, so that a common-mode signal and a supply ripple move the two
+* terminals alike. The values are set for code 12 over the four corners, and
+* hp's resistor for the null of the common-mode conversion over mismatch.
+* 444 ohm, the sink's conductance and the slice's share of it
 XRbp    hp    hpb   vss   sky130_fd_pr__res_high_po_5p73 L=6.55
+* 87 pF, corner 4 MHz
 XCbp    hpb   vss   sky130_fd_pr__cap_mim_m3_1 W=104 L=104 m=4 mult=4
+* 1.03 kohm, the source's output conductance with hp's balance beside it
 XRbn    hn    hnb   vss   sky130_fd_pr__res_high_po_5p73 L=16.9
+* 68 pF, corner 2.3 MHz
 XCbn    vdd   hnb   sky130_fd_pr__cap_mim_m3_1 W=106 L=106 m=3 mult=3
+* 1.9 pF, fitted with the two resistors against the source's drain
+* capacitance to its well
 XCbd    vdd   hn    sky130_fd_pr__cap_mim_m3_1 W=30.5 L=30.5
 
 * ---------------------------------------------------------------------------
