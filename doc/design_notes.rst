@@ -1225,13 +1225,26 @@ point to the cloud's centre. The bench then gave 55.4 dB without mismatch
 The balance costs gain and noise, because the added conductances load the
 head and a noise current at either terminal now divides more evenly between
 the two. The worst gain over codes 3 to 15 at ff, 1.62 V and 85 C fell from
-24.93 to 24.50 dB (run codes_b2) and gain_ff_low_supply from 24.96 to
-24.54 dB (run cmloop_ac_b2). The noise rose from 2.28 to 2.55 nV/rtHz at tt
-and from 2.49 to 2.56 nV/rtHz at ss_hot (run noise_b2). The two balance
-resistors add 0.13 and 0.08 nV/rtHz at tt. The rest is the common-mode
+24.93 dB (note 49, run codes4_ff162) to 24.50 dB (run codes_b2), and the ac
+bench at ff_hot and 1.62 V gave 24.54 dB (run cmloop_ac_b2) against the
+24.96 dB of the sign-off results table. The noise rose from 2.15 to
+2.55 nV/rtHz at tt and from 2.35 to 2.56 nV/rtHz at ss_hot (runs noise_base,
+noise_base_sshot and noise_b2), and the head bias's share at tt from 1.30 to
+1.83 nV/rtHz. The two balance resistors add 0.13 and 0.08 nV/rtHz at tt. The rest is the common-mode
 loop's OTA, 1.56 nV/rtHz at tt, whose noise current reaches hn through the
 slice. Before the balance, hp's admittance was small against hn's and such
 a current stayed mostly at hn. Now it divides between the terminals, and
 about 1.6 times as much of it appears across the head. The common-mode
 loop keeps at least 74.3 degrees of margin (cmloop bench, ff_hot, run
 cmloop_ac_b2).
+
+The wakeup bench gives 2.566 us at tt and ss_cold, with a servo residue of
+0.19 mV at tt and 0.57 mV at ss_cold (run wakeup_b2), against the 1.52 mV
+of note 52. The head current is 7.730 mA at hold and 7.745 mA at the end at
+ss_cold, where note 52 found it flat within 0.1 uA. The gap is 23 uA with
+a 19 ns clock and 2.5 uA with a 23 ns clock, so it is a transient that
+decays with a time constant near 70 ns and is still running when hold
+starts, one cycle after byp falls. Shorting the quiet rails to their
+supplies while byp was high left it unchanged (run wakeup_b3), so the rails
+are not its cause. The balance networks' time constants, 39 ns at hp and
+70 ns at hn, are the likely path, and the cause is not yet confirmed.
