@@ -1246,5 +1246,9 @@ a 19 ns clock and 2.5 uA with a 23 ns clock, so it is a transient that
 decays with a time constant near 70 ns and is still running when hold
 starts, one cycle after byp falls. Shorting the quiet rails to their
 supplies while byp was high left it unchanged (run wakeup_b3), so the rails
-are not its cause. The balance networks' time constants, 39 ns at hp and
-70 ns at hn, are the likely path, and the cause is not yet confirmed.
+are not its cause. With the balance networks left out, the gap was 0.9 uA
+and the servo residue 1.51 mV (run wakeup_nobal), so the networks cause the
+gap and also bring the residue down. Shorting their resistors with nfets
+while byp was high made it worse, with 12 uA of overshoot at hold and a
+residue of 2.34 mV at ss_cold (run wakeup_b4), and was dropped. The gap
+stays, at 0.2% of the head current at hold.
