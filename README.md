@@ -1,14 +1,16 @@
 # kasgyr
 
 kasgyr is the read preamplifier of a hard-disk-drive preamp chip, a hard
-macro on SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). It biases a 41 ohm
-single-stripe magnetoresistive head with a programmable current of up to
-10 mA and amplifies the head's signal by 26 dB from below 1 MHz to above
+macro on SKY130 at 1.8 V (1.62 to 1.98 V, -20 to 85 C). It biases a 30 to
+60 ohm single-stripe magnetoresistive head (41 ohm nominal) with a
+programmable current of up to 10 mA and amplifies the head's signal by 26 dB from below 1 MHz to above
 120 MHz. Its input is gyrator-coupled: the head's bias loop is kept apart
 from a symmetrical pfet_01v8 pair, one gate sits on the head and the other
 on a single coupling capacitor, and a gm-C gyrator carries the head's DC
 across. A controller wakes the macro from power-down and trims its output
-offset with a current DAC and a StrongARM comparator.
+offset with a current DAC and a StrongARM comparator. A power-on reset
+holds the controller in power-down while the supply is low, and the
+controller holds the head code from pd's fall to its rise.
 
 ## Block diagram
 
@@ -50,8 +52,9 @@ rows come from the Verilog-A model, fitted at each corner to block benches
 of those netlists. The main configuration's verdict was SIGNOFF PASS, and
 signoff/pending lists nothing. The rows from gain_ff_low_supply on are the
 project's own, for cases of the design review, the model's low corner
-against the specification's limit, the clock range and the power-up
-sequence.
+against the specification's limit, the clock range, the power-up sequence
+and the power-on reset, the head codes and heads of 30 to 60 ohm, the
+common-mode loop at code 15 and the supply rejection.
 
 The core's own configuration, signoff/kasgyr_core.toml, gave SIGNOFF PASS in
 the same run: no DRC error in KLayout's or Magic's deck, an LVS match, and
@@ -135,4 +138,4 @@ KLayout.
 | signoff/ | sign-off configuration, locked limits and the pending list |
 | doc/ | datasheet, design review, design notes, and the results and offset tables that tools write for the datasheet |
 | tests/ | Python tests and the controller's testbenches |
-| tools/ | gm/ID tables, measurement code, model fit, eye, leakage estimate, finger merge, datasheet tables and pictures |
+| tools/ | gm/ID tables, measurement code, model fit, eye, leakage estimate, finger merge, gate resistors for the noise bench, datasheet tables and pictures |
