@@ -6,9 +6,11 @@
 module kasgyr_ctrl #(
     // Start lets the head's common mode settle at ss_cold before hold
     // opens, because a step still in progress there lands on x through Cc.
+    // Fast settle is kept short because its null lies off the normal one,
+    // and the normal phase gets the cycles to pull back the reset error.
     parameter int START_CYCLES  = 36,
-    parameter int FAST_CYCLES   = 15,
-    parameter int SETTLE_CYCLES = 59,
+    parameter int FAST_CYCLES   = 2,
+    parameter int SETTLE_CYCLES = 73,
     parameter int STEP_CYCLES   = 3
 ) (
     input  logic       clk,

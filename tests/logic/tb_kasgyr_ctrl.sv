@@ -13,8 +13,8 @@ module tb_kasgyr_ctrl;
     localparam real FAST_GAP_NS  = 1000.0;
 
     localparam int START  = 36;
-    localparam int FAST   = 15;
-    localparam int SETTLE = 59;
+    localparam int FAST   = 2;
+    localparam int SETTLE = 73;
     localparam int STEP   = 3;
     localparam int BITS   = 5;
     localparam int SEARCH = START + FAST + SETTLE;
