@@ -1134,3 +1134,54 @@ alone at tt and code 12, with zero-volt meters in the drains at hn, put
 0.47 mS in the slice, and 1.8 mS in all at 80 kohm. The sink's drains sit
 about 0.23 V above its light degeneration with hn at 0.35 V, and its
 output conductance at 100 MHz rises as that falls. No balance was put in.
+
+54. Integrator reset off the transconductor's balance
+=====================================================
+
+The servo residue of note 52 comes from the state that hold hands over.
+Cg is reset to vr, and the servo's final level of g is where T5/T6 balance
+with xg at x. With hn held at 0.37 V at ss_cold, x sits 0.23 V below d5
+(0.60 V), and the balance lies 3.0 mV below vr, where note 41 found 1.0 to
+2.1 mV with x near d5. That was read from a copy of the wakeup bench at
+ss_cold that recorded Cg, g, vr, d3, d5 and x against hn through the
+phases. Without mismatch the first stage's output is at its null when hold
+opens, and the 3.0 mV on Cg is what the servo then has to remove. The same
+copy with Cg reset to 3 mV below vr gave 0.83 mV in place of 1.50 mV.
+
+Fast settle did not help either. Its null lay 1.45 mV from the normal one
+at the first stage's output (x - hn 0.29 mV), so over its 15 cycles it drove
+the output away from the null it had at hold, and its end stepped Cg up by
+0.7 mV. With 2 fast cycles and the 3 mV lower reset, the copy gave 0.42 mV.
+
+The counts were then moved between the phases in copies with their own
+controller builds (ss_cold, 50 MHz). Start stayed at 36 cycles, because an
+earlier hold puts the head's last settling on x, and a later one leaves
+less time for the normal loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start, fast, normal cycles
+     - Servo residue (mV)
+   * - 36, 15, 59
+     - 1.50
+   * - 46, 15, 49
+     - 2.54
+   * - 36, 25, 49
+     - 2.19
+   * - 36, 8, 66
+     - 1.15
+   * - 36, 4, 70
+     - 1.03
+   * - 36, 2, 72
+     - 1.00
+   * - 36, 0, 74
+     - 1.09
+
+Fast settle now lasts 2 cycles and normal settling 73, one cycle more in
+all. The wakeup bench gives 0.95 mV at ss_cold, 0.06 mV at tt, 0.60 mV at
+ss_hot and 0.27 mV at ff_hot, with rdy at 2.545 us and a wake-up of
+2.589 us at every corner (run a1_wakeup). The margin at ss_cold is small.
+The cure that removes the cause is a transconductor that balances at vr
+with x at hn's level, for example a mirror whose diode sits near x, which
+needs an lvt nfet that the core's drawing script does not yet place.
