@@ -1182,6 +1182,13 @@ Fast settle now lasts 2 cycles and normal settling 73, one cycle more in
 all. The wakeup bench gives 0.95 mV at ss_cold, 0.06 mV at tt, 0.60 mV at
 ss_hot and 0.27 mV at ff_hot, with rdy at 2.545 us and a wake-up of
 2.589 us at every corner (run a1_wakeup). The margin at ss_cold is small.
+At the ends of the clock range the wake-up takes 2.966 us at tt with a
+23 ns clock (run a1_slow_tt) and 2.466 us at ss_cold with a 19 ns clock,
+where the servo residue is 1.24 mV against 1.86 mV before (run
+a1_fast_sscold). The trim bench's first two seeds give 1.40 and 8.19 mV at
+ss_cold and 2.38 and 9.21 mV at ss_hot (run a1_trim_seed), and without
+mismatch at 19 ns the trimmed offset is 0.37 mV at ss_cold and 0.23 mV at
+ss_hot (run a1_trim_fast).
 The cure that removes the cause is a transconductor that balances at vr
 with x at hn's level, for example a mirror whose diode sits near x, which
 needs an lvt nfet that the core's drawing script does not yet place.
