@@ -1108,7 +1108,7 @@ with the loop's crossover halved 1.44 mV, with the former OTA mirror and
 slice 1.48 mV, and with the loop sensing the midpoint above 50 kHz through
 capacitors 1.82 mV. Note 41 found the state handed over at hold to be the
 lever, and a later hold cut the residue by three there, but the controller
-is outside the head bias. The cause is not yet found.
+is outside the head bias. Note 56 gives the cause.
 
 53. Common-mode rejection with hn held low
 ==========================================
@@ -1252,3 +1252,64 @@ gap and also bring the residue down. Shorting their resistors with nfets
 while byp was high made it worse, with 12 uA of overshoot at hold and a
 residue of 2.34 mV at ss_cold (run wakeup_b4), and was dropped. The gap
 stays, at 0.2% of the head current at hold.
+
+56. Integrator reset off the transconductor's balance
+=====================================================
+
+The servo residue of note 52 comes from the state that hold hands over.
+Cg is reset to vr, and the servo's final level of g is where T5/T6 balance
+with xg at x. With hn held at 0.37 V at ss_cold, x sits 0.23 V below d5
+(0.60 V), and the balance lies 3.0 mV below vr, where note 41 found 1.0 to
+2.1 mV with x near d5. That was read from a copy of the wakeup bench at
+ss_cold that recorded Cg, g, vr, d3, d5 and x against hn through the
+phases. Without mismatch the first stage's output is at its null when hold
+opens, and the 3.0 mV on Cg is what the servo then has to remove. The same
+copy with Cg reset to 3 mV below vr gave 0.83 mV in place of 1.50 mV.
+
+Fast settle did not help either. Its null lay 1.45 mV from the normal one
+at the first stage's output (x - hn 0.29 mV), so over its 15 cycles it drove
+the output away from the null it had at hold, and its end stepped Cg up by
+0.7 mV. With 2 fast cycles and the 3 mV lower reset, the copy gave 0.42 mV.
+
+The counts were then moved between the phases in copies with their own
+controller builds (ss_cold, 50 MHz). Start stayed at 36 cycles, because an
+earlier hold puts the head's last settling on x, and a later one leaves
+less time for the normal loop.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Start, fast, normal cycles
+     - Servo residue (mV)
+   * - 36, 15, 59
+     - 1.50
+   * - 46, 15, 49
+     - 2.54
+   * - 36, 25, 49
+     - 2.19
+   * - 36, 8, 66
+     - 1.15
+   * - 36, 4, 70
+     - 1.03
+   * - 36, 2, 72
+     - 1.00
+   * - 36, 0, 74
+     - 1.09
+
+Fast settle now lasts 2 cycles and normal settling 73, one cycle more in
+all. These trials ran on the head bias of note 49, before the balance
+networks of note 54 went in. On that head bias the wakeup bench gave
+0.95 mV at ss_cold, 0.06 mV at tt, 0.60 mV at ss_hot and 0.27 mV at
+ff_hot, with rdy at 2.545 us and a wake-up of 2.589 us at every corner, and
+at the ends of the clock range 2.966 us at tt with a 23 ns clock and
+2.466 us at ss_cold with a 19 ns clock, where the servo residue was 1.24 mV
+against 1.86 mV before. Without mismatch at 19 ns the trimmed offset was
+0.37 mV at ss_cold and 0.23 mV at ss_hot.
+
+The balance networks of note 54 alone brought the residue at ss_cold to
+0.57 mV with the former counts (wakeup bench, ss_cold, 50 MHz). With both
+the networks and the new counts it is 0.14 mV at ss_cold and 0.09 mV at
+tt (the same bench), so both went in. The cure that removes the cause is a
+transconductor that balances at vr with x at hn's level, for example a
+mirror whose diode sits near x, which needs an lvt nfet that the core's
+drawing script does not yet place.
