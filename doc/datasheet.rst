@@ -132,10 +132,17 @@ from the ac and noise benches of the same sign-off run.
    Gain and input-referred noise against frequency, head at 8 mA, extracted
    core (drawn by tools/plots.py)
 
-The supply rejection of the read path is given below, from the psrr bench
-(``make user-figures``). It is the weakest figure of the design, because
-the head's source couples the supply into hp (design notes, "Supply
-rejection"). The specification sets no limit on it.
+The supply rejection of the read path is held by the project's rows
+psrr_20mhz and psrr_100mhz (at least 40 and 30 dB at code 12) and
+psrr_gates_20mhz, the ripple that reaches the pair's gates (x - hn, at most
+10 mV per volt of vdd at 20 MHz). Two measures set it. The bit switches'
+gates sit on filtered rails, so that the supply does not modulate their
+on-resistance, and each head terminal is given, through RC networks that
+carry no DC, the admittance to vdd and to vss that the other presents, so
+that a supply ripple reaches hp and hn alike (design notes, "Supply
+rejection from the bit switches and the source's admittance"). The networks
+are fitted at code 12, and other codes reject less. The table below gives
+the figures of ``make user-figures``, with ten seeds at tt.
 
 .. include:: user_figures.inc
    :end-before: .. head current table
@@ -158,21 +165,21 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
      - 0.03 to 0.75 us
      - bias starts; iref filters bypassed; x held on hn; integrator reset
    * - Fast settle
-     - 15
-     - 0.75 to 1.05 us
+     - 2
+     - 0.75 to 0.79 us
      - filter bypass opens one cycle before hold; integrator tail raised
        four times, with more damping resistance
    * - Settle
-     - 59
-     - 1.05 to 2.23 us
+     - 73
+     - 0.79 to 2.25 us
      - servo at its normal bandwidth
    * - Search
      - 15
-     - 2.23 to 2.53 us
+     - 2.25 to 2.55 us
      - five SAR steps of three cycles (set, strobe, read)
    * - Round
      - 1
-     - 2.53 us
+     - 2.55 us
      - half-step cell on, rdy rises
 
 .. figure:: wakeup.png
@@ -472,11 +479,12 @@ locked corners, and signoff/pending lists nothing. The tables that name
 ``make crossings``, ``make user-figures``, ``make eye`` and ``make
 mismatch`` come from those targets, run outside CI on the same design.
 
-The sign-off run plants four faults, each in a copy of the project, and
+The sign-off run plants five faults, each in a copy of the project, and
 each is caught: the core's tap contacts left out (LVS of the core), the
 gyrator's Rb drawn a decade long (row gyrator_pm), its Rz drawn a decade
-long (the model's low corner, row model_low_corner) and the SAR's decision
-inverted (the controller's testbench).
+long (the model's low corner, row model_low_corner), the SAR's decision
+inverted (the controller's testbench) and a controller that wakes on the
+power-on reset's release (row por_hold_rdy).
 
 The controller's testbench and reset test run in Icarus, and its layout
 comes from OpenROAD's stock flow with a 5% derate. Noise is an estimate
@@ -486,8 +494,10 @@ kit's ff_100C_1v95 Liberty, because the controller runs in Icarus. For the
 same reason the active power holds the controller's output buffers but not
 its registers, whose clock is gated off after rdy.
 
-Two figures have no limit in the specification and are weak. The supply
-rejection is 23 to 28 dB (section 4), and NRZ data with long runs of equal
-bits closes the eye by more than half at 100 Mb/s (section 8). The clock range's
-fast end was found before the last change to T5/T6 and has not been
-searched again (section 5).
+Some figures have no limit in the specification and are weak. NRZ data
+with long runs of equal bits closes the eye by more than half at 100 Mb/s
+(section 8). The supply rejection is held at code 12 only, and its budget
+of 5 mV per volt at the pair's gates is missed at tt and ss_cold. The
+head current is within its 5% limit but outside its 3% budget at ss_cold
+and ff_hot. The clock range's fast end was found before the last change to
+T5/T6 and has not been searched again (section 5).
