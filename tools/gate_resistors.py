@@ -12,19 +12,8 @@ import re
 import sys
 from pathlib import Path
 
-SCALES = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
-          "n": 1e-9, "p": 1e-12, "f": 1e-15}
-
-
-class NetlistError(Exception):
-    pass
-
-
-def number(word):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf]?)", word.lower())
-    if not match:
-        raise NetlistError(f"cannot read the number {word}")
-    return float(match[1]) * SCALES[match[2]]
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from merge_fingers import NetlistError, number  # noqa: E402
 
 
 def statements(lines):
