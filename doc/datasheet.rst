@@ -121,8 +121,13 @@ The noise row includes the drawn gate resistance of the pair, which the
 capacitance-only extraction leaves out. The noise bench puts a resistor in
 series with each gate of M1 and M2, computed from the layout's fingers and
 contacts and the kit's poly sheet and contact resistance of the corner
-(8.95 ohm a gate at tt before its temperature coefficient). It adds about
-0.57 nV/rtHz at 20 MHz in quadrature.
+(8.95 ohm a gate at tt before its temperature coefficient). Its share at
+20 MHz is 0.57 to 0.71 nV/rtHz over the corners in the sign-off run. The
+largest share is the head bias's, 1.5 to 2.0 nV/rtHz, most of it the
+common-mode OTA's noise current, which the balance networks of the head
+terminals now divide between hp and hn (design notes, "Common-mode
+rejection over mismatch"). It sets the worst noise, 2.79 nV/rtHz at
+ff_hot.
 
 Gain and input noise at tt and the two extreme corners are shown below,
 from the ac and noise benches of the same sign-off run.
@@ -196,11 +201,11 @@ from its final value.
 The clock may run from 43.5 to 52.6 MHz. The wake-up is a count of about
 128 cycles, so at the slow end it approaches 3 us, and the rows
 wakeup_clock_slow (43.5 MHz, tt and ss_hot) and wakeup_clock_fast
-(52.6 MHz, ss_cold) hold it there in the sign-off run, at 2.955 us (tt
-and ss_hot) and 2.450 us. At the fast end the servo has the least time to settle before the first
+(52.6 MHz, ss_cold) hold it there in the sign-off run, at 2.966 us (tt
+and ss_hot) and 2.467 us. At the fast end the servo has the least time to settle before the first
 strobe, and the trim stores what is left of its error. The row
 offset_clock_fast holds the trimmed offset at 52.6 MHz at ss_cold and
-ss_hot, without mismatch (0.35 mV at most). The two ends were found by
+ss_hot, without mismatch (0.39 mV at most). The two ends were found by
 wakeup and trim runs at 42.6 to 62.5 MHz made before T5/T6 were resized
 (design notes, "Clock range of the wake-up"). At 42.6 MHz the wake-up took
 3.016 us at tt. At 55.6 MHz the trimmed offset at ss_cold was 20.8 mV
@@ -457,9 +462,9 @@ section 11, whose verdict was SIGNOFF PASS. The core measures
    * - LVS
      - match
    * - Extraction
-     - 8.46 pF of wiring capacitance, 1.36 pF of it between x and hp
+     - 8.55 pF of wiring capacitance, 1.36 pF of it between x and hp
    * - Gyrator loop phase margin (at least 45 degrees)
-     - 70.4 (tt), 67.6 (ss_cold), 70.8 (ss_hot), 101.3 (ff_hot) degrees
+     - 70.4 (tt), 67.5 (ss_cold), 70.8 (ss_hot), 101.3 (ff_hot) degrees
    * - Planted fault (tap contacts left out)
      - caught by LVS
 
