@@ -296,15 +296,23 @@ otherwise, and the rows named are those of signoff/kasgyr.toml.
        pair's gates.
      - medium
      - The criterion is x - hn at the pair's gates, which the psrr bench
-       prints. The source's gate stays referred to vdd.
-     - rows psrr_20mhz and psrr_100mhz (psrr bench)
+       prints. The source's gate stays referred to vdd. The cause was the
+       bit switches, whose gates sat on the rails, and the source's
+       admittance to vdd. The switch gates now sit on filtered rails, and
+       RC networks that carry no DC give each head terminal the
+       admittance to vdd and to vss that the other presents. At code 12
+       the rejection is 43.0 to 49.1 dB at 20 MHz and 34.0 to 38.0 dB at
+       100 MHz, with 3.2 to 6.5 mV per volt at the pair's gates.
+     - rows psrr_20mhz, psrr_100mhz and psrr_gates_20mhz (psrr bench)
    * - DR27
      - CI time with every block extracted and the new rows.
      - low
      - One wakeup record took 2 min 16 s at tt with the core extracted
        (three records run side by side on 8 cores). The per-code gain is
        one .ac over copies of the chain, and long seed runs stay in make
-       targets.
+       targets. The whole of .ci/run took 2021 s on a clean clone with
+       make mismatch running beside it at the lowest priority, over the
+       30-minute aim, so the time is still open.
      - CI time recorded with the results table
    * - DR28
      - imr or gsel changed while the macro reads.
@@ -346,3 +354,22 @@ its fixes and have not yet had an independent review of their own.
    * - Beta multiplier core at L = 2 on 3.4 kohm
      - At the pair's L = 0.15 the gain spread 3.7 dB over corners, and at
        L = 0.5 the core current followed the supply (DR12).
+   * - Common-mode loop on hn at a 67 kohm poly reference, source DAC at
+       L = 1 with 345 ohm cells, cascoded reference mirrors, keepers on the
+       off bits
+     - The pair's tail kept its headroom only at high codes, the OTA left
+       saturation at code 15, and the head current followed the supply
+       (DR18, DR19, DR21, DR25).
+   * - Filtered rails for the bit switches' gates and RC balance networks
+       on hp and hn (444 ohm and 87 pF to vss, 1.03 kohm and 68 pF and
+       1.9 pF to vdd)
+     - Supply rejection of 23 to 28 dB, and a CMRR of 29 dB once hn was
+       held low (DR26). The networks cost about 0.4 dB of gain at ff,
+       1.62 V and raise the noise to 2.79 nV/rtHz at ff_hot.
+   * - Power-on reset cell and an arming latch in the controller, held
+       head code
+     - DR22, DR23 and DR28.
+   * - Wake-up counts 36, 2 fast, 73, 15 and 1 cycles, rdy at 2.55 us
+     - Fast settle's null lay away from the normal one and its end stepped
+       Cg, and with hn held low T5/T6 balance 3 mV below Cg's reset level,
+       so the servo residue reached 1.5 mV at ss_cold.
