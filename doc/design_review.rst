@@ -348,9 +348,6 @@ its fixes and have not yet had an independent review of their own.
    * - Damping of fast settle by Rz in series with Cg, no proportional path
      - A proportional path carries a steady current that steps x when fast
        settle ends.
-   * - Wake-up counts 36, 15 fast, 59, 15 and 1 cycles, rdy at 2.53 us
-     - Hold opens after the head's common mode has settled at ss_cold, and
-       fast settle ends 1.2 us before the first strobe (DR11).
    * - Beta multiplier core at L = 2 on 3.4 kohm
      - At the pair's L = 0.15 the gain spread 3.7 dB over corners, and at
        L = 0.5 the core current followed the supply (DR12).
@@ -370,6 +367,7 @@ its fixes and have not yet had an independent review of their own.
        head code
      - DR22, DR23 and DR28.
    * - Wake-up counts 36, 2 fast, 73, 15 and 1 cycles, rdy at 2.55 us
-     - Fast settle's null lay away from the normal one and its end stepped
+     - Hold opens after the head's common mode has settled at ss_cold
+       (DR11). Fast settle's null lay away from the normal one and its end stepped
        Cg, and with hn held low T5/T6 balance 3 mV below Cg's reset level,
        so the servo residue reached 1.5 mV at ss_cold.
