@@ -176,10 +176,12 @@ Figures are from the extracted core unless they say otherwise.
        came from the state that fast settle handed over, not from its null:
        T5/T6 balanced 6.5 mV from Cg's reset level, and at ss_cold hold
        opened before the head's common mode had settled. T5/T6 are now
-       W = 20, L = 2 on a W = 16, L = 4 mirror, and Start lasts 36 cycles,
-       with 15 fast and 59 normal settle cycles. The wakeup bench gives
-       0.11 mV at tt, 0.73 mV at ss_cold, 0.52 mV at ss_hot and 0.44 mV at
-       ff_hot.
+       W = 20, L = 2 on a W = 16, L = 4 mirror, and Start lasts 36 cycles.
+       Once hn was held low, T5/T6 balanced 3 mV below the reset level and
+       fast settle drove the output off its null, so fast settle now lasts
+       2 cycles and normal settling 73. The sign-off run's wakeup bench
+       gives 0.09 mV at tt, 0.14 mV at ss_cold, 0.35 mV at ss_hot and
+       0.27 mV at ff_hot.
      - row servo_residue
    * - DR16
      - The DAC gate's short pull-up leaks into the 1 Mohm filter after the
