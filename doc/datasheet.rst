@@ -278,7 +278,8 @@ power-down current (row pd_current in section 4) is the supply current of
 the analog blocks from a transient with clk running, plus the controller's
 leakage, which is estimated from the kit's ff_100C_1v95 Liberty on a Yosys
 mapping of the controller, because ngspice runs the controller in Icarus.
-The power-on reset cell draws about 0.2 uA of it. The controller holds
+The power-on reset cell draws at most 0.17 uA of it at 85 C (row
+por_current). The controller holds
 imr[3:0] in a latch that is open while pd is high, so a change of the pins
 while the macro reads takes effect at the next wake-up, which trims at the
 new code. A rising pd takes effect at once, and a falling pd starts the
@@ -370,7 +371,9 @@ The circuit has seven analog blocks and one controller.
      - iref diode, 4-bit lvt pfet DAC at L = 1 into hp with cascoded
        reference mirrors and keepers on the off bits, nfet sink from hn
        with a slice driven by a one-stage OTA that holds hn at 5 uA in
-       67 kohm of poly; a 48 pF filter on the sink's gate
+       67 kohm of poly; a 48 pF filter on the sink's gate; filtered rails
+       for the bit switches' gates and RC networks that balance hp and hn
+       to vdd and vss
    * - kasgyr_inpair
      - pfet_01v8 pair at L = 0.2 with lvt cascodes, 3.1 mA tail of lvt
        units, 250 ohm res_high_po loads
