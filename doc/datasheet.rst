@@ -341,7 +341,7 @@ tables below come from the model bench of the sign-off run.
 ``make eye`` runs the model fitted at each corner over one period of a
 PRBS-15 NRZ pattern at 100 and 200 Mb/s. Because the read path's low corner
 lies near 0.5 MHz, long runs of equal bits pull the baseline. The eye keeps
-31 to 47% of its ideal height at 100 Mb/s and 53 to 62% at 200 Mb/s, where
+31 to 46% of its ideal height at 100 Mb/s and 53 to 62% at 200 Mb/s, where
 the same runs of equal bits last half as long. A read channel that feeds
 NRZ data to this part needs a code with bounded runs, or baseline
 restoration of its own.
