@@ -244,6 +244,10 @@ bench, sign-off run).
      - 0.934
      - 173
 
+At the four crossings of ``make crossings`` the release spans 1.047 V
+(ff_rhigh) to 1.529 V (ss_rlow), with low resistors at the slow corner
+raising it most.
+
 pd must fall once vdd is within its range and the reset has released. On
 a fast ramp the release lags the supply, at ss_cold until the end of a
 2 us ramp, so pd should fall at least 1 us after vdd reaches 1.62 V. A fall
