@@ -245,7 +245,7 @@ bench, sign-off run).
      - 173
 
 At the four crossings of ``make crossings`` the release spans 1.047 V
-(ff_rhigh) to 1.529 V (ss_rlow), with low resistors at the slow corner
+(ff_rhigh) to 1.529 V (ss_rlow), with low passives at the slow corner
 raising it most.
 
 pd must fall once vdd is within its range and the reset has released. On
