@@ -695,7 +695,8 @@ turn part of it into a difference at x, as it does with the head bias's
 common-mode noise (note 42). The specification sets no limit on supply
 rejection, and the design keeps it as it is. A matching capacitance from
 hn to vdd, or a source referred through a filtered gate to a quiet
-supply, would be the first cures to try.
+supply, would be the first cures to try. Note 54 gives the cause that a
+run later found and the cure that went in.
 
 44. Supply ramp with pd low
 ===========================
@@ -718,7 +719,8 @@ gated off, which the co-simulation cannot show.
 With pd high through the ramp the powerup bench gives a wake-up of
 2.566 us at tt and 2.565 us at ss_cold from pd's fall, with trimmed
 offsets of 0.49 and 0.66 mV. The wakeup bench, with no ramp, gives the
-same 2.566 us at tt.
+same 2.566 us at tt. The power-on reset of note 47 now covers the ramp
+with pd low.
 
 45. Clock range of the wake-up
 ==============================
