@@ -264,11 +264,10 @@ never high before the pulse, nor at the release level, and the wake-up from
 the pulse's fall is the wakeup row's (section 4).
 
 The trimmed offset's spread over mismatch is taken from a longer run than
-the sign-off's five seeds a corner, at the two corners with the largest
-DAC step and the smallest span. That run was made before T5/T6 were
-resized and the Start phase lengthened (design notes, "Servo residue at
-the slow corners"), and has not been repeated since. The sign-off run's
-own seeds, on the current design, are in section 4.
+the sign-off's five seeds a corner, 30 seeds at each of the two corners
+with the largest DAC step and the smallest span, on the current design. No
+sample exceeds 20 mV. At ss_cold the mean plus three sigma is 18.0 mV, and
+at ff_hot 14.4 mV.
 
 .. include:: mismatch.rst
 

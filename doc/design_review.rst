@@ -160,12 +160,12 @@ Figures are from the extracted core unless they say otherwise.
        show.
      - medium
      - The servo residue was brought within its share (DR11). Over 30
-       seeds, in a run made before that change, the trimmed offset was at
-       most 17.5 mV at ss_cold (mean 8.8, sigma 4.5 mV) and 11.7 mV at
-       ff_hot, with no sample over 20 mV. The mean plus three sigma at
-       ss_cold was 22 mV. The 30-seed run has not been repeated since, so
-       the tail there is not yet shown closed with margin. The distribution
-       is kept in the datasheet's section on wake-up and trim.
+       seeds at each corner on the current design (``make mismatch``), the
+       trimmed offset is at most 14.2 mV at ss_cold (mean 5.5, sigma
+       4.2 mV) and 12.5 mV at ff_hot (mean 5.8, sigma 2.9 mV), with no
+       sample over 20 mV. The mean plus three sigma is 18.0 mV at ss_cold.
+       The distribution is kept in the datasheet's section on wake-up and
+       trim.
      - row offset; ``make mismatch``
    * - DR11
      - Servo error at the first strobe, 4.8 mV at the output at tt and up

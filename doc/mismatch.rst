@@ -23,28 +23,28 @@ The table gives the trimmed offset (row offset) and the offset before trim
    * - offset
      - ff_hot
      - 30
-     - 11.67
-     - 6.05
-     - 2.84
+     - 12.54
+     - 5.80
+     - 2.86
      - 0
    * - offset
      - ss_cold
      - 30
-     - 17.51
-     - 8.75
-     - 4.45
+     - 14.22
+     - 5.49
+     - 4.18
      - 0
    * - offset_raw
      - ff_hot
      - 30
-     - 68.82
-     - 17.32
-     - 16.41
+     - 39.11
+     - 16.72
+     - 11.21
      - 
    * - offset_raw
      - ss_cold
      - 30
-     - 82.13
-     - 22.47
-     - 19.33
+     - 41.07
+     - 17.00
+     - 12.52
      - 
