@@ -42,11 +42,7 @@ def deck_text(name, kit=True, prelude=""):
     else:
         lines += [f".temp {os.environ['SIGNOFF_TEMP']}"]
     lines += prelude.splitlines()
-    for line in body:
-        match = re.match(r"\.include\s+(\S+)", line)
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {os.path.join(ROOT, match.group(1))}"
-        lines.append(line)
+    lines += modelfit.rooted_includes(body, ROOT)
     return "\n".join(lines) + "\n"
 
 

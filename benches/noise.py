@@ -34,11 +34,7 @@ def deck_text(netlist):
     with open(DECK) as handle:
         title, *body = handle.read().splitlines()
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
-    for line in body:
-        match = re.match(r"\.include\s+(\S+)", line)
-        if match and not os.path.isabs(match.group(1)):
-            line = f".include {os.path.join(ROOT, match.group(1))}"
-        lines.append(line)
+    lines += modelfit.rooted_includes(body, ROOT)
     return "\n".join(lines) + "\n"
 
 

@@ -206,3 +206,14 @@ def run_ngspice(folder, name, text):
                   if line.startswith("Error") or "unrecognized parameter" in line]
     if result.returncode != 0 or errors:
         raise MeasureError(f"{name} in {folder}: ngspice failed ({result.returncode}): {errors[:1]}")
+
+
+def rooted_includes(lines, root):
+    """Deck lines with each relative .include made absolute under root."""
+    rooted = []
+    for line in lines:
+        match = re.match(r"\.include\s+(\S+)", line)
+        if match and not os.path.isabs(match.group(1)):
+            line = f".include {os.path.join(root, match.group(1))}"
+        rooted.append(line)
+    return rooted
