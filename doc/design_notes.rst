@@ -1205,7 +1205,11 @@ give the figures in the table below (run bal2, code 12).
 
 The rows of 40 and 30 dB and the 10 mV per volt at the gates are met. The
 budget of 5 mV per volt is missed at tt and ss_cold. The nfet shunt from hp
-with its gate coupled to vdd was not needed. The balance is set for code 12,
+with its gate coupled to vdd was not needed. Before the cause was found, capacitors of 1 to 4 pF
+from hn to vdd and from hp to vss were tried on the former head bias, and
+x - hn at 20 MHz rose from 45.7 to 47.5 mV per volt (scratch copies of the
+psrr bench, tt), because the source's current, not its capacitance, was
+the path. The balance is set for code 12,
 and because the source's and the sink's conductances scale with the code,
 the rejection at other codes is lower and has not been run.
 
