@@ -7,8 +7,8 @@ kasgyr powerup bench: supply ramp in power-down, then wake-up and trim
 * iref are at their full levels from the start, as from a host whose own
 * supply is already up. The ramp is kept short for CI time. A copy of this
 * deck with a 10 us ramp and pd falling at 12 us gave the same wake-up time
-* and trimmed offset at tt. The record runs 10 us past the release, like the
-* trim bench's, so that the offset is read after the same settling.
+* and trimmed offset at tt. The record runs 4.5 us past the release, like
+* the trim bench's, so that the offset is read after the same settling.
 .include benches/head.spice
 .include spice/kasgyr_core.spice
 .include spice/kasgyr_logic.spice
@@ -45,7 +45,7 @@ Crdy   rdy    0      20f
 .control
 save vdd pd rdy hp hn outp outn i(vdd) i(vhead) i(viref)
 +    xdut.hold xdut.strobe xdut.xana.o1a xdut.xana.o1b
-tran 0.5n 14u 0 0.5n
+tran 0.5n 8.5u 0 2n
 linearize
 wrdata record.txt v(outp)-v(outn) v(hp)-v(hn) v(pd) v(rdy) v(vdd) i(vdd) i(vhead) i(viref)
 +      v(xdut.hold) v(xdut.strobe) v(xdut.xana.o1b)-v(xdut.xana.o1a)

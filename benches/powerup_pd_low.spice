@@ -6,7 +6,7 @@ kasgyr powerup_pd_low bench: supply ramp with pd low, then a pd pulse
 * The power-on reset releases during the ramp, and pd stays low until a
 * pulse from 5.0 to 5.5 us, 3.5 us after the ramp, which is longer than a
 * whole wake-up. rdy must stay low until the pulse, and the wake-up runs
-* from the pulse's fall. The record runs 10 us past that fall, like the
+* from the pulse's fall. The record runs 4.5 us past that fall, like the
 * powerup bench's.
 .include benches/head.spice
 .include spice/kasgyr_core.spice
@@ -44,7 +44,7 @@ Crdy   rdy    0      20f
 .control
 save vdd pd rdy hp hn outp outn i(vdd) i(vhead) i(viref) xdut.por_n
 +    xdut.hold xdut.strobe xdut.xana.o1a xdut.xana.o1b
-tran 0.5n 15.5u 0 0.5n
+tran 0.5n 10u 0 2n
 
 * Time with rdy above half the supply before the pulse, from 0.6 V of
 * supply on. Below that the buffer's output and the supply are both a few

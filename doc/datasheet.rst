@@ -494,8 +494,8 @@ The sign-off run plants five faults, each in a copy of the project, and
 each is caught: the core's tap contacts left out (LVS of the core), the
 gyrator's Rb drawn a decade long (row gyrator_pm), its Rz drawn a decade
 long (the model's low corner, row model_low_corner), the SAR's decision
-inverted (the controller's testbench) and a controller that wakes on the
-power-on reset's release (row por_hold_rdy).
+inverted and a controller that wakes on the power-on reset's release (both
+by the controller's testbench).
 
 The controller's testbench and reset test run in Icarus, and its layout
 comes from OpenROAD's stock flow with a 5% derate. Noise is an estimate

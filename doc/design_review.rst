@@ -275,8 +275,9 @@ otherwise, and the rows named are those of signoff/kasgyr.toml.
      - An arming latch, cleared by the power-on reset and set only by a
        high pd, so a wake-up starts only on a fall of pd after the
        release.
-     - row por_hold_rdy (supply held at the release level); the planted
-       fault por_wake_on_release; the controller's testbench
+     - row por_hold_rdy (supply held at the release level); the
+       controller's testbench, which catches the planted fault
+       por_wake_on_release
    * - DR24
      - Second gain setting by a load ratio lowers the output pole and
        grows the DAC step.
