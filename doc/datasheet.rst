@@ -205,7 +205,7 @@ wakeup_clock_slow (43.5 MHz, tt and ss_hot) and wakeup_clock_fast
 and ss_hot) and 2.467 us. At the fast end the servo has the least time to settle before the first
 strobe, and the trim stores what is left of its error. The row
 offset_clock_fast holds the trimmed offset at 52.6 MHz at ss_cold and
-ss_hot, without mismatch (0.39 mV at most). The two ends were found by
+ss_hot, without mismatch (0.33 mV at most). The two ends were found by
 wakeup and trim runs at 42.6 to 62.5 MHz made before T5/T6 were resized
 (design notes, "Clock range of the wake-up"). At 42.6 MHz the wake-up took
 3.016 us at tt. At 55.6 MHz the trimmed offset at ss_cold was 20.8 mV
@@ -266,7 +266,7 @@ the pulse's fall is the wakeup row's (section 4).
 The trimmed offset's spread over mismatch is taken from a longer run than
 the sign-off's five seeds a corner, 30 seeds at each of the two corners
 with the largest DAC step and the smallest span, on the current design. No
-sample exceeds 20 mV. At ss_cold the mean plus three sigma is 18.0 mV, and
+sample exceeds 20 mV. At ss_cold the mean plus three sigma is 18.1 mV, and
 at ff_hot 14.4 mV.
 
 .. include:: mismatch.rst
@@ -484,9 +484,12 @@ simulated from their schematics.
 The figures of sections 4, 8 and 10 that name the sign-off run come from
 ``signoff run signoff/kasgyr.toml`` and ``signoff run
 signoff/kasgyr_core.toml`` in ``make test``, as CI ran it on a clean clone
-with an empty HOME on 8 cores. Both configurations gave
-SIGNOFF PASS. Every row of the specification is built and met at the
-locked corners, and signoff/pending lists nothing. The tables that name
+with an empty HOME on 8 cores, in 585 s and 58.8 CPU minutes. Both
+configurations gave SIGNOFF PASS. Every binding row of the specification
+is built and met at the locked corners. The stretch row cmrr, which the
+specification holds at every corner, is missed at ss_cold, ss_hot and
+ff_hot (29.9 dB at worst, ff_hot), so it stands in signoff/pending, and it
+gates nothing. The tables that name
 ``make crossings``, ``make user-figures``, ``make eye`` and ``make
 mismatch`` come from those targets, run outside CI on the same design.
 

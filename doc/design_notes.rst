@@ -1319,3 +1319,72 @@ tt (the same bench), so both went in. The cure that removes the cause is a
 transconductor that balances at vr with x at hn's level, for example a
 mirror whose diode sits near x, which needs an lvt nfet that the core's
 drawing script does not yet place.
+
+57. Whole-circuit records longer than their figures need
+========================================================
+
+The sign-off run took 207 CPU minutes, and the trim records alone were
+57% of it. A wakeup record at tt with ngspice's own statistics (a copy of
+the bench's deck) spent 77 s on 6 us, 53 s of it loading the matrix, at
+2,990 accepted points a microsecond. Of the points in each 0.5 us, about
+1,000 sat at the 0.5 ns maximum step and 540 were shorter, set by the
+clock's edges, which cut the step at every breakpoint. The rate was the
+same before and after rdy, so no phase was cheaper than another.
+
+Two measurements set the cure. The trimmed offset settles within about
+1.3 us of rdy and then stays within 0.1 mV up to 10 us (the trim records
+of run records_before cut at 4.5, 5 and 10 us), and the wake-up figures
+need the record only to about 1.3 us past rdy at the slowest clock. At 1
+and 2 ns maximum step, the wake-up time, gain and power at tt were those
+of 0.5 ns to four digits, and 5 ns saved only 7% more points, because the
+clock's edges then set most steps. The trim, wakeup, powerup and
+powerup_pd_low records now end 4.5 us after the fall of pd, trim_end
+keeps its 10 us for the drift, and all five run at a 2 ns maximum step.
+The clock runs to the end of every record.
+
+The two runs below are ``signoff sim signoff/kasgyr.toml`` of the five
+benches at every corner and seed that their rows name, before the change
+(run records_before, six jobs) and after it (run records_after, eight
+jobs). The table gives each bench's summed record time and its largest
+change of figure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Records
+     - Before (s)
+     - After (s)
+     - Largest change
+   * - trim
+     - 22
+     - 4241
+     - 1035
+     - offset 0.072 mV (ss_hot, 52.6 MHz), raw offset 0.001 mV
+   * - wakeup
+     - 7
+     - 736
+     - 326
+     - wake-up 0 ns, gain 0.001 dB, power 0.3 uW, servo residue 0.053 mV
+   * - powerup
+     - 1
+     - 230
+     - 64
+     - wake-up 0 ns, offset 0.008 mV
+   * - powerup_pd_low
+     - 2
+     - 500
+     - 153
+     - wake-up 0 ns, rdy before the pulse 0 ns, offset 0.073 mV
+       (ss_cold), release 0.3 mV
+   * - trim_end
+     - 1
+     - 162
+     - 78
+     - drift 0.009 mV, offset 0.008 mV
+
+The offsets move by the settling left after 4.5 us, and the servo residue
+by the final level of the first stage that it is taken against. The
+planted fault of a controller that wakes on the power-on reset's release
+is now aimed at the controller's testbench, which catches it with 439
+failures, in place of four por_hold records of about 150 s.

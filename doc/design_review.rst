@@ -31,10 +31,11 @@ cut follows in its own section.
        when hold opens, and its late rise leaves 50 to 130 mV of drift at the
        output after rdy, which a trim record ending at 2.2 us does not see.
      - high
-     - Filters bypassed during Start. The trim record runs to 10 us and is
-       read at its end, and the wake-up time also waits for the output's DC
-       to settle within 5 mV.
-     - rows offset and wakeup; figure wakeup.i_head_hold_ma
+     - Filters bypassed during Start. The trim record is read at its end,
+       1.7 us after rdy, where the offset is within 0.1 mV of its level at
+       10 us, and the trim_end bench follows the drift to 10 us. The
+       wake-up time also waits for the output's DC to settle within 5 mV.
+     - rows offset, wakeup and trim_drift; figure wakeup.i_head_hold_ma
    * - DR3
      - Servo error at the first strobe at ss_hot. With 2 Rb Cc of 0.4 to
        0.5 us the servo leaves about 3 mV at the output per mV of
@@ -161,9 +162,9 @@ Figures are from the extracted core unless they say otherwise.
      - medium
      - The servo residue was brought within its share (DR11). Over 30
        seeds at each corner on the current design (``make mismatch``), the
-       trimmed offset is at most 14.2 mV at ss_cold (mean 5.5, sigma
+       trimmed offset is at most 14.3 mV at ss_cold (mean 5.5, sigma
        4.2 mV) and 12.5 mV at ff_hot (mean 5.8, sigma 2.9 mV), with no
-       sample over 20 mV. The mean plus three sigma is 18.0 mV at ss_cold.
+       sample over 20 mV. The mean plus three sigma is 18.1 mV at ss_cold.
        The distribution is kept in the datasheet's section on wake-up and
        trim.
      - row offset; ``make mismatch``
@@ -180,7 +181,7 @@ Figures are from the extracted core unless they say otherwise.
        Once hn was held low, T5/T6 balanced 3 mV below the reset level and
        fast settle drove the output off its null, so fast settle now lasts
        2 cycles and normal settling 73. The sign-off run's wakeup bench
-       gives 0.09 mV at tt, 0.14 mV at ss_cold, 0.35 mV at ss_hot and
+       gives 0.12 mV at tt, 0.18 mV at ss_cold, 0.40 mV at ss_hot and
        0.27 mV at ff_hot.
      - row servo_residue
    * - DR16
@@ -315,7 +316,7 @@ otherwise, and the rows named are those of signoff/kasgyr.toml.
        one .ac over copies of the chain, and long seed runs stay in make
        targets. The whole of .ci/run took 2021 s on a clean clone with
        make mismatch running beside it at the lowest priority, over the
-       30-minute aim, so the time is still open.
+       30-minute aim, so the time stayed open until DR35.
      - CI time recorded with the results table
    * - DR28
      - imr or gsel changed while the macro reads.
@@ -324,6 +325,91 @@ otherwise, and the rows named are those of signoff/kasgyr.toml.
        is high or the power-on reset asserts.
      - the controller's testbench (the pins changed three times during a
        read)
+
+Review of the operating space and the power-on reset
+====================================================
+
+The design with the operating space closed and the power-on reset added
+was read again, with runs outside the project's benches at other codes,
+heads and corners, a supply dip while reading, and a timed clean-clone
+run of .ci/run. The table below keeps each fault that held. The cases
+without a fix are the next work, in the order of their severity and of
+CI's cost.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR29
+     - Supply and common-mode rejection away from code 12 and tt. The
+       balance networks of hp and hn are fixed values set at code 12.
+       Supply rejection at 20 MHz is 34.5 dB at code 3 (tt), and CMRR at
+       100 MHz without mismatch is 38.0 dB at ss_cold and 33.9 dB at
+       ff_hot at code 12.
+     - high
+     - Open. A balance that follows the code and holds over the corners.
+     - not yet run in the sign-off configuration
+   * - DR30
+     - A supply dip while reading, with the pins already at code 15,
+       leaves the head biased at code 15 with rdy low and the analog at
+       full current until pd is pulsed.
+     - high
+     - Open. The analog blocks take their power-down from the controller,
+       and the held settings are cleared while the reset asserts.
+     - not yet run in the sign-off configuration
+   * - DR31
+     - At ss_cold a fall to 0.7 V in 0.5 us is caught 0.95 us later,
+       while rdy stays high.
+     - low
+     - Open. The datasheet is to state the dip that the reset catches.
+     - not yet run in the sign-off configuration
+   * - DR32
+     - Noise on a 60 ohm head at code 11, 3.10 nV/rtHz at tt and 3.43 at
+       ff_hot. The common-mode OTA's noise reaches the slice's gate
+       through the zero network.
+     - medium
+     - Open. sg is to be kept quiet above the loop's crossover.
+     - not yet run in the sign-off configuration
+   * - DR33
+     - A second gain setting by a larger second-stage tail lifts the
+       outputs by about 0.16 V.
+     - medium
+     - Open. The current a side stays as it is.
+     - the gain setting is not built
+   * - DR34
+     - Strap resistance in the head-current paths, which a
+       capacitance-only extraction leaves out.
+     - medium
+     - Open. It applies once the head bias is drawn.
+     - the head bias is not drawn
+   * - DR35
+     - CI's cost. A clean clone ran .ci/run in 2086 s on 8 cores and 207
+       CPU minutes, 57% of the rows' time in the 22 trim records, which
+       would take about 110 minutes on 2 cores.
+     - high
+     - Each whole-circuit record ends 4.5 us after pd's fall, trim_end
+       keeps its 10 us, and all run at a 2 ns maximum step, which the
+       clock's edges make nearly free. Every changed figure stayed within
+       0.08 mV, 0.001 dB and 0.1 ns (design notes, "Whole-circuit records
+       longer than their figures need"). The planted fault of a
+       controller that wakes on the reset's release is caught by the
+       controller's testbench. .ci/run on a clean clone with an empty HOME
+       took 585 s on 8 cores and 58.8 CPU minutes.
+     - the CPU and wall time that .ci/run prints; the README's CI line
+   * - DR36
+     - The specification's stretch CMRR row ran at tt only, while the
+       specification holds it at every corner.
+     - medium
+     - The locked row names every corner. The clean-clone run gives 29.9
+       dB at worst (ff_hot), with 14 of the 40 samples under 40 dB at
+       ss_cold, ss_hot and ff_hot. The miss is DR29's and stays listed.
+     - row cmrr (stretch) at every corner with ten seeds; signoff/pending
+       key cmrr-corners
 
 Changes since the review
 ========================
@@ -369,6 +455,10 @@ its fixes and have not yet had an independent review of their own.
    * - Power-on reset cell and an arming latch in the controller, held
        head code
      - DR22, DR23 and DR28.
+   * - Whole-circuit records to 4.5 us after pd's fall at a 2 ns maximum
+       step, trim_end to 10 us
+     - The plan's 0.1 ns until rdy and 5 ns after cannot be set within one
+       ngspice transient, and the records cost 207 CPU minutes (DR35).
    * - Wake-up counts 36, 2 fast, 73, 15 and 1 cycles, rdy at 2.55 us
      - Hold opens after the head's common mode has settled at ss_cold
        (DR11). Fast settle's null lay away from the normal one and its end stepped

@@ -23,16 +23,16 @@ The table gives the trimmed offset (row offset) and the offset before trim
    * - offset
      - ff_hot
      - 30
-     - 12.54
-     - 5.80
+     - 12.51
+     - 5.79
      - 2.86
      - 0
    * - offset
      - ss_cold
      - 30
-     - 14.22
-     - 5.49
-     - 4.18
+     - 14.26
+     - 5.48
+     - 4.19
      - 0
    * - offset_raw
      - ff_hot

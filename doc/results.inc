@@ -73,7 +73,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - offset
      - ≤ 20.0 mV
-     - 14.22 mV
+     - 14.26 mV
      - ss_cold sample 2
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -103,10 +103,10 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - cmrr
      - ≥ 40.0 dB
-     - 41.87 dB
-     - tt sample 3
+     - 29.88 dB
+     - ff_hot sample 3
      - extracted kasgyr_core, other blocks schematic
-     - stretch, met
+     - stretch, missed
    * - pd_current
      - ≤ 5.0 uA
      - 3.855 uA
@@ -163,13 +163,13 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - trim_drift
      - ≤ 2.0 mV
-     - 0.6914 mV
+     - 0.682 mV
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - servo_residue
      - ≤ 1.0 mV
-     - 0.3501 mV
+     - 0.4029 mV
      - ss_hot
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -193,7 +193,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - offset_clock_fast
      - ≤ 20.0 mV
-     - 0.3928 mV
+     - 0.329 mV
      - ss_cold clock_period=1.9e-08
      - extracted kasgyr_core, other blocks schematic
      - met

@@ -49,8 +49,10 @@ offset rows and ten for CMRR. The drawn core (input pair, gyrator and Cc)
 is simulated from its extraction in every bench that holds it, and the
 other blocks from their schematics, as the Netlist column says. The model
 rows come from the Verilog-A model, fitted at each corner to block benches
-of those netlists. The main configuration's verdict was SIGNOFF PASS, and
-signoff/pending lists nothing. The rows from gain_ff_low_supply on are the
+of those netlists. The main configuration's verdict was SIGNOFF PASS. The
+stretch row cmrr, held at every corner, is missed at ss_cold, ss_hot and
+ff_hot and gates nothing; signoff/pending lists it with its worst figure.
+The rows from gain_ff_low_supply on are the
 project's own, for cases of the design review, the model's low corner
 against the specification's limit, the clock range, the power-up sequence
 and the power-on reset, the head codes and heads of 30 to 60 ohm, the
@@ -61,11 +63,10 @@ the same run: no DRC error in KLayout's or Magic's deck, an LVS match, and
 its gyrator loop's phase margin in bench fixtures at least 67.5 degrees
 over the four corners. The five planted faults were each caught.
 
-The whole of `.ci/run` took 2021 s in that run. `make mismatch` ran beside
-it at the lowest scheduling priority, so the figure is an upper bound. The
-longest records were the supply ramps with pd low (powerup_pd_low, 411 s at
-tt while the machine was shared), against 136 s for one wakeup record at tt
-on an otherwise idle machine before the head bias was redesigned.
+The whole of `.ci/run` took 585 s on 8 cores and 58.8 CPU minutes in that
+run, as it prints at its end, against a budget of 18 minutes and 100 CPU
+minutes. The 22 trim records took 1199 s of it, 54 s each, and the longest
+single records were those of por_hold, about 100 s each.
 
 <!-- results begin: written by tools/results.py -->
 Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and samples that each row names.
@@ -82,12 +83,12 @@ Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and sampl
 | function | ≥ 24.0 and ≤ 28.0 dB | 26.7 dB | tt | extracted kasgyr_core, other blocks schematic | met |
 | wakeup | ≤ 3.0 us | 2.589 us | tt | extracted kasgyr_core, other blocks schematic | met |
 | power | ≤ 11.0 mW | 9.143 mW | tt | extracted kasgyr_core, other blocks schematic | met |
-| offset | ≤ 20.0 mV | 14.22 mV | ss_cold sample 2 | extracted kasgyr_core, other blocks schematic | met |
+| offset | ≤ 20.0 mV | 14.26 mV | ss_cold sample 2 | extracted kasgyr_core, other blocks schematic | met |
 | offset_raw | printed | 40.17 mV | ss_hot sample 5 | extracted kasgyr_core, other blocks schematic | stretch |
 | gyrator_pm | ≥ 45.0 deg | 67.44 deg | ff_hot | extracted kasgyr_core, other blocks schematic | met |
 | cmloop_pm | ≥ 45.0 deg | 74.33 deg | ff_hot | schematic | met |
 | startup | ≤ 1.0 us | 0.2788 us | ss_hot | extracted kasgyr_core, other blocks schematic | met |
-| cmrr | ≥ 40.0 dB | 41.87 dB | tt sample 3 | extracted kasgyr_core, other blocks schematic | stretch, met |
+| cmrr | ≥ 40.0 dB | 29.88 dB | ff_hot sample 3 | extracted kasgyr_core, other blocks schematic | stretch, missed |
 | pd_current | ≤ 5.0 uA | 3.855 uA | ff_hot temp=85 | extracted kasgyr_core, other blocks schematic | stretch, met |
 | model_f_low | ≤ 15.0 % | 4.69 % | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
 | logic_bench | ≤ 0 | 0 | tt | configured | met |
@@ -97,12 +98,12 @@ Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and sampl
 | flow_route | ≤ 0 | 0 | tt | configured | met |
 | gain_ff_low_supply | ≥ 24.0 and ≤ 28.0 dB | 24.54 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
 | gain_ss_high_supply | ≥ 24.0 and ≤ 28.0 dB | 26.89 dB | ss_cold vdd=1.98 | extracted kasgyr_core, other blocks schematic | met |
-| trim_drift | ≤ 2.0 mV | 0.6914 mV | ff_hot | extracted kasgyr_core, other blocks schematic | met |
-| servo_residue | ≤ 1.0 mV | 0.3501 mV | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| trim_drift | ≤ 2.0 mV | 0.682 mV | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| servo_residue | ≤ 1.0 mV | 0.4029 mV | ss_hot | extracted kasgyr_core, other blocks schematic | met |
 | model_low_corner | ≤ 1.0 MHz | 0.5998 MHz | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
 | wakeup_clock_slow | ≤ 3.0 us | 2.966 us | tt clock_period=2.3e-08 | extracted kasgyr_core, other blocks schematic | met |
 | wakeup_clock_fast | ≤ 3.0 us | 2.467 us | ss_cold clock_period=1.9e-08 | extracted kasgyr_core, other blocks schematic | met |
-| offset_clock_fast | ≤ 20.0 mV | 0.3928 mV | ss_cold clock_period=1.9e-08 | extracted kasgyr_core, other blocks schematic | met |
+| offset_clock_fast | ≤ 20.0 mV | 0.329 mV | ss_cold clock_period=1.9e-08 | extracted kasgyr_core, other blocks schematic | met |
 | wakeup_powerup | ≤ 3.0 us | 2.589 us | tt | extracted kasgyr_core, other blocks schematic | met |
 | por_release | ≤ 1.62 V | 1.458 V | ss_cold | schematic | met |
 | por_hysteresis | ≥ 10.0 mV | 103.1 mV | ss_cold | schematic | met |
