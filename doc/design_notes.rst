@@ -1384,7 +1384,14 @@ change of figure.
      - drift 0.009 mV, offset 0.008 mV
 
 The offsets move by the settling left after 4.5 us, and the servo residue
-by the final level of the first stage that it is taken against. The
+by the final level of the first stage that it is taken against.
+
+A copy of a run's deck must be run with HOME at that run's spice folder,
+whose .spiceinit sets ngspice's HSPICE-compatible behaviour. Without it the
+copy of trim's tt sample 1 drew another mismatch sample with the same seed
+(a raw offset of 12.6 mV against 37.8 mV), so its figures could not be
+set against the run's. The 1 and 2 ns trials at tt above ran without it,
+and the table's runs went through signoff itself. The
 planted fault of a controller that wakes on the power-on reset's release
 is now aimed at the controller's testbench, which catches it with 439
 failures, in place of four por_hold records of about 150 s.

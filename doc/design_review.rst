@@ -83,7 +83,7 @@ cut follows in its own section.
      - CI time with a 20 ps maximum step in the whole-circuit benches.
      - medium
      - Maximum step of 0.5 ns. The wake-up figures were the same to four
-       digits at 0.5 and 1 ns.
+       digits at 0.5 and 1 ns. Since DR35 the step is 2 ns.
      - CI time recorded with the results table
    * - DR10
      - Operating point over corners. The first-stage outputs move with I R

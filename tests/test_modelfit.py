@@ -203,3 +203,11 @@ def test_ngspice_error_fails(tmp_path):
     deck = "broken\nV1 a 0 dc 1\n.control\nop\nlet y = v(nosuchnode)\n.endc\n.end\n"
     with pytest.raises(MeasureError):
         modelfit.run_ngspice(str(tmp_path), "broken", deck)
+
+
+def test_rooted_includes():
+    lines = [".include benches/head.spice", ".include /opt/kit/models.spice",
+             "Rload out 0 1k", "* .include benches/comment.spice"]
+    rooted = modelfit.rooted_includes(lines, "/work/project")
+    assert rooted == [".include /work/project/benches/head.spice", ".include /opt/kit/models.spice",
+                      "Rload out 0 1k", "* .include benches/comment.spice"]
