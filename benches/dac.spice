@@ -10,6 +10,8 @@ kasgyr dac bench: second stage offset DAC span, step and gain
 Vdd   vdd   0     {vdd}
 Vpd   pd    0     0
 Vbyp  byp   0     0
+Vgsel gsel  0     {gain_high*vdd}
+.param gain_high=0
 Vclk  clk   0     0
 
 * pbias diode, 10 uA unit
@@ -50,7 +52,7 @@ Vhalf half  0     0
 * ---------------------------------------------------------------------------
 * Stage and loads
 * ---------------------------------------------------------------------------
-XS2   vdd 0 ina inb outp outn pbias iref byp pd dac0 dac1 dac2 dac3 dac4 half kasgyr_stage2
+XS2   vdd 0 ina inb outp outn pbias iref byp pd gsel dac0 dac1 dac2 dac3 dac4 half kasgyr_stage2
 XCMP  vdd 0 outp outn clk q pd kasgyr_comp
 CLP   outp  0     0.5p
 CLN   outn  0     0.5p

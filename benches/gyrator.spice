@@ -20,7 +20,7 @@ XH     hp    hn    head
 XBIAS  vdd 0 low pbias                                   kasgyr_biasgen
 XHEAD  vdd 0 hp hn iref low low hi hi low low cms cms    kasgyr_headbias
 XCORE  vdd 0 hp hn o1a o1b pbias low low xg x            kasgyr_core
-XST2   vdd 0 o1a o1b outp outn pbias iref low low
+XST2   vdd 0 o1a o1b outp outn pbias iref low low low
 +      low low low low hi low                            kasgyr_stage2
 XCMP   vdd 0 outp outn low comp low                      kasgyr_comp
 Coutp  outp  0    0.5p

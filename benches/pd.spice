@@ -12,6 +12,7 @@ kasgyr pd bench: supply current in power-down
 
 Vdd    vdd    0      {vdd}
 Vpd    pd     0      {vdd}
+.param gain_high=0
 Vclk   clkin  0      pulse(0 {vdd} 5n 0.1n 0.1n 9.9n 20n)
 Rclk   clkin  clk    50
 Viref  iref   irefm  0
@@ -21,8 +22,9 @@ Vimr3  imr3   0      {vdd}
 Vimr2  imr2   0      {vdd}
 Vimr1  imr1   0      0
 Vimr0  imr0   0      0
+Vgsel  gsel   0      {gain_high*vdd}
 XH     hp     hn     head
-XDUT   vdd 0 hp hn outp outn iref imr0 imr1 imr2 imr3 pd clk rdy   kasgyr
+XDUT   vdd 0 hp hn outp outn iref imr0 imr1 imr2 imr3 gsel pd clk rdy kasgyr
 Coutp  outp   0      0.5p
 Coutn  outn   0      0.5p
 

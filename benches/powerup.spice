@@ -14,7 +14,7 @@ kasgyr powerup bench: supply ramp in power-down, then wake-up and trim
 .include spice/kasgyr_logic.spice
 .include spice/kasgyr.spice
 .options num_threads=1
-.param clock_period=20n
+.param clock_period=20n gain_high=0
 
 * Supply and host lines
 Vdd    vdd    0      pwl(0 0 2u {vdd})
@@ -30,12 +30,13 @@ Vimr3  imr3   0      {vdd}
 Vimr2  imr2   0      {vdd}
 Vimr1  imr1   0      0
 Vimr0  imr0   0      0
+Vgsel  gsel   0      {gain_high*vdd}
 
 * Head
 Vhead  hp     hpm    0
 XH     hpm    hn     rdy    head_gated sinamp=2m sinfreq=20e6
 
-XDUT   vdd 0 hp hn outp outn iref imr0 imr1 imr2 imr3 pd clk rdy   kasgyr
+XDUT   vdd 0 hp hn outp outn iref imr0 imr1 imr2 imr3 gsel pd clk rdy kasgyr
 
 * Loads
 Coutp  outp   0      0.5p

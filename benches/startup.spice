@@ -19,7 +19,7 @@ Iref   iref  0    20u
 Rref   iref  0    1meg
 Vlow   low   0    0
 XH     hp    hn    head
-XANA   vdd 0 hp hn outp outn iref low low vdd vdd pd
+XANA   vdd 0 hp hn outp outn iref low low vdd vdd pd low
 +      low low low low low low low low vdd low comp      kasgyr_analog
 Coutp  outp  0    0.5p
 Coutn  outn  0    0.5p

@@ -7,12 +7,12 @@
 * ---------------------------------------------------------------------------
 * Analog chain
 * ---------------------------------------------------------------------------
-.subckt kasgyr_analog vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd
+.subckt kasgyr_analog vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd gsel
 + hold byp fast strobe dac0 dac1 dac2 dac3 dac4 half comp
 XBIAS vdd vss pd pbias                                       kasgyr_biasgen
 XHEAD vdd vss hp hn iref imr0 imr1 imr2 imr3 pd byp cms cms  kasgyr_headbias
 XCORE vdd vss hp hn o1a o1b pbias hold fast x x              kasgyr_core
-XST2  vdd vss o1a o1b outp outn pbias iref byp pd
+XST2  vdd vss o1a o1b outp outn pbias iref byp pd gsel
 +     dac0 dac1 dac2 dac3 dac4 half                          kasgyr_stage2
 XCMP  vdd vss outp outn strobe comp pd                       kasgyr_comp
 
@@ -31,9 +31,9 @@ Cwir   iref  vss  100f
 * ---------------------------------------------------------------------------
 * The head bias takes the head code as the controller holds it, so a change
 * of imr0 to imr3 while the macro reads waits for the next wake-up.
-.subckt kasgyr vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 pd clk rdy
+.subckt kasgyr vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 gsel pd clk rdy
 XANA  vdd vss hp hn outp outn iref
-+     imr_held0 imr_held1 imr_held2 imr_held3 pd
++     imr_held0 imr_held1 imr_held2 imr_held3 pd gsel
 +     hold byp fast strobe dac0 dac1 dac2 dac3 dac4 half comp   kasgyr_analog
 XCTL  vdd vss clk pd por_n comp imr0 imr1 imr2 imr3 hold byp fast strobe
 +     dac0 dac1 dac2 dac3 dac4 half rdy

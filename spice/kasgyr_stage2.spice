@@ -4,7 +4,7 @@
 * The steering switches are low-threshold devices, because a standard pfet
 * switch needs about 0.9 V of Vsg to pass a bit's current into an output at
 * 0.45 to 0.7 V, which would starve its unit source at 1.62 V.
-.subckt kasgyr_stage2 vdd vss ina inb outp outn pbias iref byp pd
+.subckt kasgyr_stage2 vdd vss ina inb outp outn pbias iref byp pd gsel
 + dac0 dac1 dac2 dac3 dac4 half
 
 * ---------------------------------------------------------------------------
