@@ -9,16 +9,17 @@ kasgyr ac bench: gain, corners and headroom at codes 12 and 15
 .include spice/kasgyr_core.spice
 .include spice/kasgyr.spice
 .options num_threads=1
+.param gain_high=0
 
 Vdd    vdd   0    {vdd}
 
 * Head at 8 mA (code 12)
 XH12   hp    hn    head acmag=1
-XA12   vdd hp hn outp outn chain code3=1 code2=1 code1=0 code0=0
+XA12   vdd hp hn outp outn chain code3=1 code2=1 code1=0 code0=0 gain_high={gain_high}
 
 * Head at 10 mA (code 15)
 XH15   hp15  hn15  head acmag=1
-XA15   vdd hp15 hn15 outp15 outn15 chain code3=1 code2=1 code1=1 code0=1
+XA15   vdd hp15 hn15 outp15 outn15 chain code3=1 code2=1 code1=1 code0=1 gain_high={gain_high}
 
 .control
 * Pair and cascode Vsd at both codes. The core is simulated from its flat

@@ -35,6 +35,12 @@ def deck_text(netlist):
         title, *body = handle.read().splitlines()
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
     lines += modelfit.rooted_includes(body, ROOT)
+
+    # A row's gain setting comes as an environment variable and must override
+    # the deck's own default, so it goes in just ahead of the control block
+    if "SIGNOFF_GAIN_HIGH" in os.environ:
+        setting = f".param gain_high={float(os.environ['SIGNOFF_GAIN_HIGH']):g}"
+        lines.insert(lines.index(".control"), setting)
     return "\n".join(lines) + "\n"
 
 

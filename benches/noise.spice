@@ -13,6 +13,7 @@ kasgyr noise bench: input-referred noise at 20 MHz
 .include benches/chain.spice
 .include spice/kasgyr.spice
 .options num_threads=1
+.param gain_high=0
 
 * ---------------------------------------------------------------------------
 * Gate resistance of M1 and M2
@@ -37,7 +38,7 @@ kasgyr noise bench: input-referred noise at 20 MHz
 
 Vdd    vdd   0    {vdd}
 XH     hp    hn    head acmag=1
-XA     vdd hp hn outp outn chain
+XA     vdd hp hn outp outn chain gain_high={gain_high}
 
 .control
 set sqrnoise
