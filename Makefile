@@ -116,3 +116,12 @@ mismatch: build extract
 	python3 tools/mismatch.py build/signoff/mismatch/spec/values.csv \
 	    "make mismatch, which runs $(MISMATCH_RUN)" > build/mismatch.rst
 	mv build/mismatch.rst doc/mismatch.rst
+
+# Supply dips that the power-on reset catches, for the datasheet, outside CI.
+# The cell alone runs at tt and ss_cold, each from the low end of the supply.
+.PHONY: dips
+DIPS_RUN := signoff sim benches/por_dips.toml por_dips --corner tt,ss_cold --at vdd=1.62
+dips:
+	$(DIPS_RUN) -j 2 --out build/signoff/dips
+	python3 tools/dips.py build/signoff/dips/spec doc/dips.inc \
+	    --command "make dips" --run "$(DIPS_RUN)"

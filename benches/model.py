@@ -27,6 +27,9 @@ METER_OHM = 1.0
 HEAD_BIAS = re.compile(r"\.xhead\.")
 FRONT = ["x", "o1", "out", "g", "gyrator", "drive"]
 
+# Parameters fitted again in the high gain setting, and their names there
+HIGH_SETTING = {"a2": "a2h", "fp2": "fp2h", "en": "enh", "vos": "vosh"}
+
 
 # ---------------------------------------------------------------------------
 # Decks
@@ -43,6 +46,13 @@ def deck_text(name, kit=True, prelude=""):
         lines += [f".temp {os.environ['SIGNOFF_TEMP']}"]
     lines += prelude.splitlines()
     lines += modelfit.rooted_includes(body, ROOT)
+    return "\n".join(lines) + "\n"
+
+
+def in_high_setting(text):
+    """The deck with gsel high, set after the deck's own default."""
+    lines = text.splitlines()
+    lines.insert(lines.index(".control"), ".param gain_high=1")
     return "\n".join(lines) + "\n"
 
 
@@ -87,12 +97,12 @@ def coupling_capacitor():
     return abs(current.imag) / (2 * math.pi * FLAT_HZ)
 
 
-def front_end():
+def front_end(name, text):
     """Fit the input network, the pair and the gyrator."""
-    data = simulate("front", deck_text("front"),
+    data = simulate(name, text,
                     ["drive_x.txt", "head_to_x.txt", "noise_amplifier.txt",
                      "noise_gyrator.txt", "noise_x.raw"])
-    op = op_values("front")
+    op = op_values(name)
     columns = modelfit.read_complex(data["drive_x.txt"], FRONT)
     frequencies = columns["frequency"]
     drive = columns["x"]
@@ -141,7 +151,7 @@ def front_end():
     # Offset and level before trim
     for name in ("out_diff_mv", "out_cm_v"):
         if name not in op:
-            raise MeasureError(f"front: {name} not printed")
+            raise MeasureError(f"{name} not printed by the front-end deck")
     fit["vos"] = op["out_diff_mv"] / 1e3
     fit["vcm"] = op["out_cm_v"]
     return fit
@@ -159,16 +169,20 @@ def response(name, text):
     return {"gain_db": gain, "f_low": low, "f_high": high, "en": modelfit.spot_value(data["noise.txt"])}
 
 
-def model_card(fit):
+def model_card(fit, gain_high=0):
     names = ["cc", "cx", "rb", "a1", "fp1", "kint", "r0", "tz", "g5", "fp5", "a2", "fp2",
-             "en", "ib", "ig", "vos", "vcm"]
+             "a2h", "fp2h", "en", "enh", "ib", "ig", "vos", "vosh", "vcm"]
     return (".model kasgyr_fit kasgyr_read\n"
+            + f"+ gain_high = {gain_high}\n"
             + "".join(f"+ {name:5s}= {fit[name]:.6e}\n" for name in names))
 
 
 def main():
     try:
-        fit = front_end()
+        fit = front_end("front", deck_text("front"))
+        high = front_end("front_high", in_high_setting(deck_text("front")))
+        for name, name_high in HIGH_SETTING.items():
+            fit[name_high] = high[name]
         fit["cc"] = coupling_capacitor()
         fit["cx"] = fit["ctotal"] - fit["cc"]
         if fit["cx"] < 0:
@@ -178,9 +192,12 @@ def main():
             handle.write(card)
         if not os.path.exists(OSDI):
             raise MeasureError(f"{OSDI} is missing (make build compiles the model)")
-        prelude = card + f".control\npre_osdi {OSDI}\n.endc\n"
+        load = f".control\npre_osdi {OSDI}\n.endc\n"
         transistors = response("chain", deck_text("chain"))
-        model = response("read", deck_text("read", kit=False, prelude=prelude))
+        transistors_high = response("chain_high", in_high_setting(deck_text("chain")))
+        model = response("read", deck_text("read", kit=False, prelude=card + load))
+        model_high = response("read_high", deck_text("read", kit=False,
+                                                     prelude=model_card(fit, 1) + load))
     except (MeasureError, OSError, KeyError) as error:
         sys.exit(f"model: {error}")
 
@@ -190,6 +207,8 @@ def main():
     print(f"fp1_mhz = {fit['fp1'] / 1e6:.4g}")
     print(f"a2 = {fit['a2']:.4f}")
     print(f"fp2_mhz = {fit['fp2'] / 1e6:.4g}")
+    print(f"a2_high = {fit['a2h']:.4f}")
+    print(f"fp2_high_mhz = {fit['fp2h'] / 1e6:.4g}")
     print(f"cc_pf = {fit['cc'] * 1e12:.4g}")
     print(f"cx_pf = {fit['cx'] * 1e12:.4g}")
     print(f"rb_kohm = {fit['rb'] / 1e3:.4g}")
@@ -214,6 +233,23 @@ def main():
     print(f"en_nv = {model['en'] * 1e9:.4g}")
     print(f"en_transistors_nv = {transistors['en'] * 1e9:.4g}")
     print(f"f_low_error_pct = {modelfit.error_pct(model['f_low'], transistors['f_low']):.3f}")
+
+    # The same in the high gain setting
+    print(f"gain_high_db = {model_high['gain_db']:.4f}")
+    print(f"gain_high_transistors_db = {transistors_high['gain_db']:.4f}")
+    print(f"f_low_high_mhz = {model_high['f_low'] / 1e6:.5g}")
+    print(f"f_low_high_transistors_mhz = {transistors_high['f_low'] / 1e6:.5g}")
+    print(f"f_high_high_mhz = {model_high['f_high'] / 1e6:.5g}")
+    print(f"f_high_high_transistors_mhz = {transistors_high['f_high'] / 1e6:.5g}")
+    print(f"en_high_nv = {model_high['en'] * 1e9:.4g}")
+    print(f"en_high_transistors_nv = {transistors_high['en'] * 1e9:.4g}")
+    step = model_high["gain_db"] - model["gain_db"]
+    step_transistors = transistors_high["gain_db"] - transistors["gain_db"]
+    print(f"gain_step_db = {step:.4f}")
+    print(f"gain_step_transistors_db = {step_transistors:.4f}")
+    print(f"gain_step_error_db = {abs(step - step_transistors):.4f}")
+    print(f"f_low_error_high_pct = "
+          f"{modelfit.error_pct(model_high['f_low'], transistors_high['f_low']):.3f}")
 
 
 if __name__ == "__main__":

@@ -32,9 +32,9 @@ Vimr1  imr1   0      0
 Vimr0  imr0   0      0
 
 XPOR   vdd 0 por_n   kasgyr_por
-XCTL   vdd 0 clk pd por_n 0 imr0 imr1 imr2 imr3 hold byp fast strobe
+XCTL   vdd 0 clk pd por_n 0 imr0 imr1 imr2 imr3 0 hold byp fast strobe
 +      dac0 dac1 dac2 dac3 dac4 half rdy imr_held0 imr_held1 imr_held2 imr_held3
-+      kasgyr_logic
++      gsel_held pd_analog kasgyr_logic
 Crdy   rdy    0      20f
 
 .control

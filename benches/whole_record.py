@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."
 import measure  # noqa: E402
 
 COLUMNS = ["out", "head", "pd", "rdy", "vdd", "supply", "ihead", "iref", "hold", "strobe", "first"]
-MODES = ("wakeup", "trim", "powerup")
+MODES = ("wakeup", "trim", "powerup", "supply_dip")
 TONE_HZ = 20e6
 MARGIN = 0.2e-6
 
@@ -25,6 +25,11 @@ def main():
         if sys.argv[1] == "powerup":
             columns = measure.from_release(columns, columns["vdd"][-1] / 2, MARGIN)
 
+        # The supply-dip record is cut before the fall of its last pd pulse,
+        # so that only the wake-up after the dip is measured.
+        if sys.argv[1] == "supply_dip":
+            columns = measure.from_last_release(columns, columns["vdd"][-1] / 2, MARGIN)
+
         vdd = sum(columns["vdd"]) / len(columns["vdd"])
         if sys.argv[1] == "wakeup":
             figures = measure.wake_up(columns, vdd, TONE_HZ)
@@ -34,6 +39,11 @@ def main():
         elif sys.argv[1] == "trim":
             figures = measure.trim_offsets(columns, vdd, TONE_HZ)
             figures["drift_mv"] = abs(measure.drift_after_ready_mv(columns, vdd, TONE_HZ))
+        elif sys.argv[1] == "supply_dip":
+            wake = measure.wake_up(columns, vdd, TONE_HZ)
+            figures = {"wakeup_us": wake["t_wake_us"], "ready_us": wake["t_rdy_us"],
+                       "gain_db": wake["gain_db"]}
+            _, figures["head_current_read_ma"] = measure.head_current_ma(columns, vdd)
         else:
             figures = measure.wake_up(columns, vdd, TONE_HZ)
             figures.update(measure.trim_offsets(columns, vdd, TONE_HZ))

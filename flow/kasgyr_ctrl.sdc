@@ -39,10 +39,15 @@ set_false_path -hold -from [get_ports pd]
 # and the wake-up after its release waits for a fall of pd.
 set_false_path -from [get_ports por_n]
 
-# The head code is static while the macro reads. Its latch is transparent
-# only while pd is high, and the held lines go straight to the head bias.
-set_false_path -from [get_ports {imr[*]}]
-set_false_path -to   [get_ports {imr_held[*]}]
+# The head code and the gain setting are static while the macro reads.
+# Their latches are transparent only while pd is high, and the held lines go
+# straight to the head bias and the second stage.
+set_false_path -from [get_ports {imr[*] gsel}]
+set_false_path -to   [get_ports {imr_held[*] gsel_held}]
+
+# pd_analog is the registers' reset, made of pd, por_n and the arm latch, and
+# only the analog blocks' power-down reads it.
+set_false_path -to   [get_ports pd_analog]
 
 # comp comes from the comparator that strobe clocks, so it moves only after
 # the strobe register, its buffer and a decision of at least a few hundred

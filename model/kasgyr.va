@@ -16,6 +16,7 @@ module kasgyr_read(hp, hn, outp, outn);
     electrical hp, hn, outp, outn;
     electrical x, o1, g, gc, g5lag, o2;
     electrical unit_en, unit_rb, unit_ib, unit_ig;
+    real gain2, pole2, noise_in, offset;
 
     // Input network
     parameter real cc   = 30e-12  from (0:inf);     // coupling capacitor, hp to x (F)
@@ -33,18 +34,29 @@ module kasgyr_read(hp, hn, outp, outn);
     parameter real g5   = 20e-6   from (0:inf);     // transconductor into x (S)
     parameter real fp5  = 10e6    from (0:inf);     // its pole, mirror diode d5 (Hz)
 
-    // Second stage
-    parameter real a2   = 4.0     from (0:inf);     // gain g2 R2
+    // Second stage, in each gain setting
+    parameter integer gain_high = 0 from [0:1];     // gsel, 1 for the high setting
+    parameter real a2   = 4.0     from (0:inf);     // gain g2 R2, normal setting
     parameter real fp2  = 300e6   from (0:inf);     // pole at the outputs (Hz)
+    parameter real a2h  = 5.7     from (0:inf);     // gain, high setting
+    parameter real fp2h = 300e6   from (0:inf);     // pole at the outputs, high setting (Hz)
 
     // Noise and offset
     parameter real en   = 1.5e-9  from [0:inf);     // amplifier input noise (V/rtHz)
+    parameter real enh  = 1.5e-9  from [0:inf);     // the same, high setting (V/rtHz)
     parameter real ib   = 0.0     from [0:inf);     // head bias noise across the head (A/rtHz)
     parameter real ig   = 0.0     from [0:inf);     // gyrator output noise into x (A/rtHz)
     parameter real vos  = 0.0;                      // output offset before trim (V)
+    parameter real vosh = 0.0;                      // the same, high setting (V)
     parameter real vcm  = 0.9;                      // output common mode (V)
 
     analog begin
+        // Gain setting
+        gain2    = gain_high ? a2h : a2;
+        pole2    = gain_high ? fp2h : fp2;
+        noise_in = gain_high ? enh : en;
+        offset   = gain_high ? vosh : vos;
+
         // Unit noise sources, 1 V/rtHz each
         I(unit_en) <+ V(unit_en);
         I(unit_en) <+ white_noise(1.0, "amplifier");
@@ -65,7 +77,7 @@ module kasgyr_read(hp, hn, outp, outn);
 
         // First stage, single pole, input noise at its gate
         I(o1) <+ V(o1) + ddt(V(o1)) / (`M_TWO_PI * fp1);
-        I(o1) <+ -a1 * (V(x, hn) + en * V(unit_en));
+        I(o1) <+ -a1 * (V(x, hn) + noise_in * V(unit_en));
 
         // Gyrator: T3/T4 drive g, which holds Cg behind Rz and the output
         // resistance of T4 and its mirror, and T5/T6 return g as a current
@@ -77,11 +89,11 @@ module kasgyr_read(hp, hn, outp, outn);
         I(x, hn) <+ g5 * V(g5lag) + ig * V(unit_ig);
 
         // Second stage
-        I(o2) <+ V(o2) + ddt(V(o2)) / (`M_TWO_PI * fp2);
-        I(o2) <+ -a2 * V(o1);
+        I(o2) <+ V(o2) + ddt(V(o2)) / (`M_TWO_PI * pole2);
+        I(o2) <+ -gain2 * V(o1);
 
         // Outputs
-        V(outp) <+ vcm + 0.5 * (V(o2) + vos);
-        V(outn) <+ vcm - 0.5 * (V(o2) + vos);
+        V(outp) <+ vcm + 0.5 * (V(o2) + offset);
+        V(outn) <+ vcm - 0.5 * (V(o2) + offset);
     end
 endmodule

@@ -18,6 +18,7 @@ module kasgyr_ctrl #(
     input  logic       por_n,
     input  logic       comp,
     input  logic [3:0] imr,
+    input  logic       gsel,
     output logic       hold,
     output logic       byp,
     output logic       fast,
@@ -25,7 +26,9 @@ module kasgyr_ctrl #(
     output logic [4:0] dac,
     output logic       half,
     output logic       rdy,
-    output logic [3:0] imr_held
+    output logic [3:0] imr_held,
+    output logic       gsel_held,
+    output logic       pd_analog
 );
 
     // -----------------------------------------------------------------------
@@ -68,6 +71,10 @@ module kasgyr_ctrl #(
     );
 
     assign rst = pd | ~por_n | ~armed;
+
+    // The analog blocks power down with the controller's reset, so after a
+    // power-on reset the head stays unbiased until pd is pulsed.
+    assign pd_analog = rst;
 
     // -----------------------------------------------------------------------
     // Release synchroniser on the free clock
@@ -152,19 +159,28 @@ module kasgyr_ctrl #(
     // -----------------------------------------------------------------------
     // Held settings
     // -----------------------------------------------------------------------
-    // Transparent while pd is high or the power-on reset asserts, so a pin
-    // change while the macro reads waits for the next wake-up and its trim.
-    // Further settings join the vector.
-    localparam int SETTINGS = 4;
+    // Transparent while pd is high, so a pin change while the macro reads
+    // waits for the next wake-up and its trim. The power-on reset clears
+    // them (code 0, normal gain) until pd rises again. They are kit latches,
+    // like the arm latch, so that the reset wins over the gate when por_n
+    // rises with pd low. Further settings join the vector.
+    localparam int SETTINGS = 5;
 
     logic [SETTINGS-1:0] pins;
     logic [SETTINGS-1:0] held;
 
-    assign pins = imr;
+    assign pins = {gsel, imr};
 
-    always_latch
-        if (pd || !por_n) held <= pins;
+    for (genvar i = 0; i < SETTINGS; i++) begin : setting
+        sky130_fd_sc_hd__dlrtp_1 held_latch (
+            .D       (pins[i]),
+            .GATE    (pd),
+            .RESET_B (por_n),
+            .Q       (held[i])
+        );
+    end
 
-    assign imr_held = held[3:0];
+    assign imr_held  = held[3:0];
+    assign gsel_held = held[4];
 
 endmodule

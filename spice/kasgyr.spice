@@ -29,14 +29,17 @@ Cwir   iref  vss  100f
 * ---------------------------------------------------------------------------
 * Macro
 * ---------------------------------------------------------------------------
-* The head bias takes the head code as the controller holds it, so a change
-* of imr0 to imr3 while the macro reads waits for the next wake-up.
+* The analog blocks take the head code, the gain setting and their
+* power-down from the controller. The settings are held from pd's fall to
+* its rise, and the power-on reset clears them and powers the analog down
+* until pd is pulsed, so a supply dip while the macro reads leaves the head
+* unbiased rather than at a new code.
 .subckt kasgyr vdd vss hp hn outp outn iref imr0 imr1 imr2 imr3 gsel pd clk rdy
 XANA  vdd vss hp hn outp outn iref
-+     imr_held0 imr_held1 imr_held2 imr_held3 pd gsel
++     imr_held0 imr_held1 imr_held2 imr_held3 pd_analog gsel_held
 +     hold byp fast strobe dac0 dac1 dac2 dac3 dac4 half comp   kasgyr_analog
-XCTL  vdd vss clk pd por_n comp imr0 imr1 imr2 imr3 hold byp fast strobe
+XCTL  vdd vss clk pd por_n comp imr0 imr1 imr2 imr3 gsel hold byp fast strobe
 +     dac0 dac1 dac2 dac3 dac4 half rdy
-+     imr_held0 imr_held1 imr_held2 imr_held3                   kasgyr_logic
++     imr_held0 imr_held1 imr_held2 imr_held3 gsel_held pd_analog kasgyr_logic
 XPOR  vdd vss por_n                                             kasgyr_por
 .ends kasgyr

@@ -13,7 +13,8 @@ from measure import MeasureError  # noqa: E402
 
 def full_log(scale):
     names = [name for name, _, _ in model_table.PARAMETERS]
-    names += [name for pair in model_table.AGREEMENT for name in pair[:2]] + ["f_low_error_pct"]
+    names += [name for pair in model_table.AGREEMENT for name in pair[:2]]
+    names += ["f_low_error_pct", "f_low_error_high_pct"]
     return "".join(f"{name} = {scale * (index + 1)}\n" for index, name in enumerate(names))
 
 

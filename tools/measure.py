@@ -311,6 +311,24 @@ def from_release(columns, level, margin):
     return {name: values[first:] for name, values in columns.items()}
 
 
+def from_last_release(columns, level, margin):
+    """The record from margin seconds before pd's last fall through level.
+
+    A record with an earlier wake-up before the last pd pulse, as on a supply
+    dip, is cut here, so that the wake-up measures see only the last one.
+    """
+    times, pd = columns["time"], columns["pd"]
+    last = next((i for i in range(len(times) - 1, 0, -1) if pd[i - 1] > level >= pd[i]), None)
+    if last is None:
+        raise MeasureError("pd never falls")
+    released = times[last - 1] + (level - pd[last - 1]) / (pd[last] - pd[last - 1]) * (times[last] - times[last - 1])
+    start = released - margin
+    if start < times[0]:
+        raise MeasureError("pd falls too early to keep the margin before it")
+    first = next(i for i, t in enumerate(times) if t >= start)
+    return {name: values[first:] for name, values in columns.items()}
+
+
 def first_strobe(columns, vdd):
     strobe = edge(columns["time"], columns["strobe"], vdd / 2, rising=True)
     if strobe is None:

@@ -24,6 +24,8 @@ PARAMETERS = [
     ("fp1_mhz",            "First stage pole (MHz)",                 "{:.0f}"),
     ("a2",                 "A2, second stage gain",                  "{:.3f}"),
     ("fp2_mhz",            "Second stage pole (MHz)",                "{:.0f}"),
+    ("a2_high",            "A2, high gain setting",                  "{:.3f}"),
+    ("fp2_high_mhz",       "Second stage pole, high setting (MHz)",  "{:.0f}"),
     ("cc_pf",              "Cc (pF)",                                "{:.2f}"),
     ("cx_pf",              "Capacitance at x (pF)",                  "{:.2f}"),
     ("rb_kohm",            "Rb (kohm)",                              "{:.2f}"),
@@ -45,6 +47,12 @@ AGREEMENT = [
     ("f_low_mhz", "f_low_transistors_mhz", "Low -3 dB corner (MHz)",     "{:.3f}"),
     ("f_high_mhz", "f_high_transistors_mhz", "High -3 dB corner (MHz)",  "{:.1f}"),
     ("en_nv",     "en_transistors_nv",     "Input noise at 20 MHz (nV/rtHz)", "{:.3f}"),
+    ("gain_high_db", "gain_high_transistors_db", "Gain, high setting (dB)", "{:.2f}"),
+    ("gain_step_db", "gain_step_transistors_db", "Gain step (dB)",          "{:.2f}"),
+    ("f_low_high_mhz", "f_low_high_transistors_mhz", "Low corner, high setting (MHz)", "{:.3f}"),
+    ("f_high_high_mhz", "f_high_high_transistors_mhz", "High corner, high setting (MHz)",
+     "{:.1f}"),
+    ("en_high_nv", "en_high_transistors_nv", "Input noise, high setting (nV/rtHz)", "{:.3f}"),
 ]
 
 
@@ -71,7 +79,8 @@ def load(spec):
         with open(path) as handle:
             figures[corner] = read_figures(handle.read())
         needed = [name for name, _, _ in PARAMETERS]
-        needed += [name for pair in AGREEMENT for name in pair[:2]] + ["f_low_error_pct"]
+        needed += [name for pair in AGREEMENT for name in pair[:2]]
+        needed += ["f_low_error_pct", "f_low_error_high_pct"]
         missing = [name for name in needed if name not in figures[corner]]
         if missing:
             raise MeasureError(f"{path} lacks {', '.join(missing)}")
@@ -92,6 +101,8 @@ def write(figures, run):
                        for c in CORNERS]
             for model, ref, label, form in AGREEMENT]
     rows.append(["Low corner error (%)"] + [f"{figures[c]['f_low_error_pct']:.2f}" for c in CORNERS])
+    rows.append(["Low corner error, high setting (%)"]
+                + [f"{figures[c]['f_low_error_high_pct']:.2f}" for c in CORNERS])
     lines += list_table(["Figure"] + CORNERS, rows)
     return "\n".join(lines) + "\n"
 

@@ -6,10 +6,11 @@ kasgyr model check: read path on transistors
 .include benches/chain.spice
 .include spice/kasgyr.spice
 .options num_threads=1
+.param gain_high=0
 
 Vdd    vdd   0    {vdd}
 XH     hp    hn    head acmag=1
-XA     vdd hp hn outp outn chain
+XA     vdd hp hn outp outn chain gain_high={gain_high}
 
 .control
 save outp outn

@@ -15,13 +15,15 @@ Iref   iref  0    20u
 Rref   iref  0    1meg
 Vhi    hi    0    {vdd}
 Vlow   low   0    0
+Vgsel  gsel  0    {gain_high*vdd}
+.param gain_high=0
 XH     hp    hn    head
 
 * Chain, head at 8 mA (code 12), DAC at midscale
 XBIAS  vdd 0 low pbias                                   kasgyr_biasgen
 XHEAD  vdd 0 hp hn iref low low hi hi low low cms cms    kasgyr_headbias
 XCORE  vdd 0 hp hn o1a o1b pbias low low xg x            kasgyr_core
-XST2   vdd 0 o1a o1b outp outn pbias iref low low low
+XST2   vdd 0 o1a o1b outp outn pbias iref low low gsel
 +      low low low low hi low                            kasgyr_stage2
 XCMP   vdd 0 outp outn low comp low                      kasgyr_comp
 

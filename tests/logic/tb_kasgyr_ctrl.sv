@@ -52,9 +52,12 @@ module tb_kasgyr_ctrl;
     logic       por_n;
     logic       comp = 1'b0;
     logic [3:0] imr  = 4'b1100;
+    logic       gsel = 1'b0;
     logic       hold, byp, fast, strobe, half, rdy;
     logic [4:0] dac;
     logic [3:0] imr_held;
+    logic       gsel_held;
+    logic       pd_analog;
 
     kasgyr_ctrl dut (.*);
 
@@ -64,6 +67,7 @@ module tb_kasgyr_ctrl;
     int         failures   = 0;
     int         gclk_edges = 0;
     logic [3:0] imr_read;
+    logic       gsel_read;
     realtime    t_fall, t_rdy, t_fast_end, t_first_strobe;
 
     always @(posedge strobe) begin : comparator
@@ -91,16 +95,29 @@ module tb_kasgyr_ctrl;
         end
     endtask
 
-    task automatic check_outputs(input string where, input logic [10:0] expected);
-        logic [10:0] outputs;
-        outputs = {hold, byp, fast, strobe, dac, half, rdy};
+    task automatic check_outputs(input string where, input logic [11:0] expected);
+        logic [11:0] outputs;
+        outputs = {hold, byp, fast, strobe, dac, half, rdy, pd_analog};
         check(outputs === expected,
-              $sformatf("%s: hold byp fast strobe dac half rdy are %b, expected %b",
+              $sformatf("%s: hold byp fast strobe dac half rdy pd_analog are %b, expected %b",
                         where, outputs, expected));
     endtask
 
     task automatic check_power_down(input string where);
-        check_outputs(where, {1'b1, 1'b1, 1'b0, 1'b0, DAC_RESET, 1'b0, 1'b0});
+        check_outputs(where, {1'b1, 1'b1, 1'b0, 1'b0, DAC_RESET, 1'b0, 1'b0, 1'b1});
+    endtask
+
+    task automatic check_following(input string where);
+        check(imr_held === imr && gsel_held === gsel,
+              $sformatf("%s: imr_held gsel_held are %b %b, expected the pins' %b %b",
+                        where, imr_held, gsel_held, imr, gsel));
+    endtask
+
+    // Code 0 at normal gain
+    task automatic check_cleared(input string where);
+        check(imr_held === 4'b0000 && gsel_held === 1'b0,
+              $sformatf("%s: imr_held gsel_held are %b %b, expected cleared",
+                        where, imr_held, gsel_held));
     endtask
 
     function automatic logic [4:0] expected_dac(input int n, input logic [4:0] code);
@@ -120,10 +137,11 @@ module tb_kasgyr_ctrl;
         e_strobe = n >= SEARCH && n < ROUND && (n - SEARCH) % STEP == 1;
         e_done   = n >= ROUND;
         check_outputs($sformatf("cycle %0d", n),
-                      {e_hold, e_byp, e_fast, e_strobe, expected_dac(n, code), e_done, e_done});
-        check(imr_held === imr_read,
-              $sformatf("cycle %0d: imr_held is %b, expected %b from the fall of pd",
-                        n, imr_held, imr_read));
+                      {e_hold, e_byp, e_fast, e_strobe, expected_dac(n, code), e_done, e_done,
+                       1'b0});
+        check(imr_held === imr_read && gsel_held === gsel_read,
+              $sformatf("cycle %0d: imr_held gsel_held are %b %b, expected %b %b from the fall of pd",
+                        n, imr_held, gsel_held, imr_read, gsel_read));
     endtask
 
     // -----------------------------------------------------------------------
@@ -149,7 +167,22 @@ module tb_kasgyr_ctrl;
         pd = 1'b1;
         #0.001;
         check_power_down({where, ", at once"});
-        check(imr_held === imr, {where, ": imr_held does not follow imr with pd high"});
+        check_following(where);
+    endtask
+
+    // Raises pd with the controller down, as the pulse after a power-on
+    // reset, and checks that the held settings follow the pins again.
+    task automatic pulse_start(input int cycles);
+        @(posedge clk);
+        #(PERIOD_NS * 0.6);
+        pd = 1'b1;
+        #0.001;
+        check_following("pd high after the power-on reset");
+        stay_down(cycles);
+        imr  = imr + 4'd1;
+        gsel = ~gsel;
+        #0.001;
+        check_following("pins changed with pd high");
     endtask
 
     // Releases pd at phase_ns after a clock edge and follows the sequence
@@ -165,10 +198,11 @@ module tb_kasgyr_ctrl;
 
         @(posedge clk);
         #(phase_ns);
-        pd       = 1'b0;
-        t_fall   = $realtime;
-        edges    = gclk_edges;
-        imr_read = imr;
+        pd        = 1'b0;
+        t_fall    = $realtime;
+        edges     = gclk_edges;
+        imr_read  = imr;
+        gsel_read = gsel;
 
         repeat (2) @(posedge clk);
         for (int n = 0; n <= ROUND + TAIL; n++) begin
@@ -176,8 +210,10 @@ module tb_kasgyr_ctrl;
             check_cycle(n, code);
 
             // Pin changes while the macro reads
-            if (n == 7 || n == SEARCH + 1 || n == ROUND + 3)
-                imr = imr + 4'd5;
+            if (n == 7 || n == SEARCH + 1 || n == ROUND + 3) begin
+                imr  = imr + 4'd5;
+                gsel = ~gsel;
+            end
 
             if (n == abort_cycle) begin
                 #(PERIOD_NS / 2);
@@ -215,12 +251,23 @@ module tb_kasgyr_ctrl;
     endtask
 
     // Releases the power-on reset between clock edges with pd low, as at the
-    // end of a supply ramp with pd low, and checks that no wake-up follows.
+    // end of a supply ramp with pd low, and checks that no wake-up follows
+    // and that the settings stay cleared while the pins change.
     task automatic release_por(input int cycles);
         @(posedge clk);
         #(PERIOD_NS * 0.3);
         por_n = 1'b1;
-        stay_down(cycles);
+        #0.001;
+        check_power_down("power-on reset released with pd low, at once");
+        check_cleared("power-on reset released with pd low");
+        for (int n = 0; n < cycles; n++) begin
+            if (n % 7 == 3) begin
+                imr  = imr + 4'd3;
+                gsel = ~gsel;
+            end
+            stay_down(1);
+            check_cleared($sformatf("cycle %0d after the power-on reset's release", n));
+        end
     endtask
 
     // Starts a wake-up and asserts the power-on reset in the given cycle, as
@@ -232,8 +279,11 @@ module tb_kasgyr_ctrl;
         por_n = 1'b0;
         #0.001;
         check_power_down($sformatf("power-on reset in cycle %0d, at once", cycle));
-        check(imr_held === imr, "imr_held does not follow imr under the power-on reset");
+        check_cleared($sformatf("power-on reset in cycle %0d", cycle));
+        imr  = ~imr;
+        gsel = ~gsel;
         stay_down(5);
+        check_cleared("pins changed under the power-on reset");
     endtask
 
     // -----------------------------------------------------------------------
@@ -260,10 +310,9 @@ module tb_kasgyr_ctrl;
         #1 pd = 1'b0;
         por_n = 1'b0;
         stay_down(10);
-        check(imr_held === imr, "imr_held does not follow imr under the power-on reset");
+        check_cleared("power-on reset with pd low");
         release_por(2 * ROUND);
-        pd = 1'b1;
-        stay_down(10);
+        pulse_start(10);
 
         // Offset sweep
         foreach (offsets[i]) begin
@@ -285,13 +334,11 @@ module tb_kasgyr_ctrl;
         // Supply dips with pd low
         brown_out(SEARCH + 2);
         release_por(ROUND + TAIL);
-        pd = 1'b1;
-        stay_down(5);
+        pulse_start(5);
         wake(20.0, 7.3);
         brown_out(ROUND + 2);
         release_por(ROUND + TAIL);
-        pd = 1'b1;
-        stay_down(5);
+        pulse_start(5);
         wake(-20.0, 13.0);
         power_down("pd after rdy");
         stay_down(5);
