@@ -109,7 +109,8 @@ characteristics:
 	    --crossings-run "$(CROSSINGS_RUN), in make crossings"
 
 # Trimmed-offset distribution over 30 mismatch seeds at the two extreme
-# corners, outside CI (about 60 whole-circuit runs)
+# corners, outside CI. The trim rows of both gain settings and of the fast
+# clock run there, about 120 whole-circuit runs.
 MISMATCH_RUN := signoff sim signoff/kasgyr.toml trim --corner ss_cold,ff_hot --samples 30
 mismatch: build extract
 	$(MISMATCH_RUN) -j $(shell nproc) --out build/signoff/mismatch

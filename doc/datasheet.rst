@@ -17,7 +17,9 @@ damping resistor form a second-order high-pass at about 0.5 MHz. The same
 loop is the first stage's DC servo.
 
 A resistively loaded second stage with a 5-bit current-steering offset DAC
-drives the outputs. A StrongARM comparator on the outputs lets the
+drives the outputs. Its pair has a tail a side with poly degeneration
+between the two sources, and gsel shunts most of the degeneration to add
+3 dB (section 9). A StrongARM comparator on the outputs lets the
 controller trim the offset by successive approximation at the end of every
 wake-up. A beta-multiplier bias on res_high_po sets the amplifier's
 currents, so the gain follows the ratio of poly resistors. The head current
@@ -28,8 +30,10 @@ records that are too long for transistor simulation (section 8).
 The head bias holds hn, the pair's gate level, at a poly reference near
 0.35 V, so the pair's bias is the same at every head code and only hp moves
 with the head's drop. A power-on reset holds the controller in its
-power-down state while the supply is low, and the controller holds the
-head code from pd's fall to its rise.
+power-down state while the supply is low. The controller holds the head
+code and the gain setting from pd's fall to its rise and powers the analog
+blocks down for pd, for the power-on reset and until pd is pulsed after a
+reset.
 
 2. Pins
 =======
@@ -58,9 +62,13 @@ The macro has the following pins.
      - digital in
      - head current code, 0.667 mA a step; held by the controller from
        pd's fall to its rise
+   * - gsel
+     - digital in
+     - gain select, high adds 3 dB; held like imr[3:0]
    * - pd
      - digital in
-     - power-down, high is off; its fall starts the wake-up
+     - power-down, high is off; its fall starts the wake-up; after a
+       power-on reset the macro stays powered down until pd is pulsed
    * - clk
      - digital in
      - controller clock, 43.5 to 52.6 MHz, 50 MHz nominal
@@ -126,7 +134,7 @@ contacts and the kit's poly sheet and contact resistance of the corner
 largest share is the head bias's, 1.5 to 2.0 nV/rtHz, most of it the
 common-mode OTA's noise current, which the balance networks of the head
 terminals now divide between hp and hn (design notes, "Common-mode
-rejection over mismatch"). It sets the worst noise, 2.79 nV/rtHz at
+rejection over mismatch"). It sets the worst noise, 2.82 nV/rtHz at
 ff_hot.
 
 Gain and input noise at tt and the two extreme corners are shown below,
@@ -263,11 +271,38 @@ release level for 20 us or more with pd low (row por_hold_rdy). rdy was
 never high before the pulse, nor at the release level, and the wake-up from
 the pulse's fall is the wakeup row's (section 4).
 
+A supply dip that the power-on reset catches while the macro reads powers
+the analog blocks down and clears the held settings to code 0 and the
+normal gain, even with pd low. The head then carries no bias current, rdy
+stays low and the macro draws its power-down current until pd is pulsed.
+The wake-up from the pulse's fall trims at the setting that the pins hold
+at that time. The supply_dip bench wakes the macro at code 12, changes the
+pins to code 15 and the high gain setting while it reads, lowers vdd from
+its nominal level to 0.7 V in 0.5 us, holds it there for 1 us and returns
+in 0.5 us, and pulses pd 1 us after the return. In the sign-off run the
+head current from the reset's assertion to the pulse peaked at 0.083 mA
+(tt) and 0.078 mA (ss_cold), the charging current while the supply
+returns, rdy was never high, and the supply current before the pulse,
+without the controller's leakage, was 0.72 and 0.99 uA (rows
+supply_dip_head_current, supply_dip_rdy and supply_dip_supply_current).
+The wake-up from the pulse took 2.589 us at both corners (row
+supply_dip_wakeup).
+
+The reset cell alone was run on shorter and shallower dips from 1.62 V,
+with 0.5 us edges, in ``make dips``. A dip that the table marks not caught
+leaves the controller and the held settings as they were, with the analog
+blocks running at whatever supply the dip leaves them. The host should
+pulse pd after any supply event below 1.62 V that the table does not show
+to be caught. Below about 0.9 V rdy is not defined.
+
+.. include:: dips.inc
+
 The trimmed offset's spread over mismatch is taken from a longer run than
 the sign-off's five seeds a corner, 30 seeds at each of the two corners
-with the largest DAC step and the smallest span, on the current design. No
-sample exceeds 20 mV. At ss_cold the mean plus three sigma is 18.1 mV, and
-at ff_hot 14.4 mV.
+with the largest DAC step and the smallest span, in both gain settings, on
+the current design. No sample exceeds 20 mV. In the normal setting the
+mean plus three sigma is 17.0 mV at ss_cold and 12.4 mV at ff_hot, and in
+the high setting 14.0 and 15.6 mV.
 
 .. include:: mismatch.rst
 
@@ -283,10 +318,13 @@ leakage, which is estimated from the kit's ff_100C_1v95 Liberty on a Yosys
 mapping of the controller, because ngspice runs the controller in Icarus.
 The power-on reset cell draws at most 0.17 uA of it at 85 C (row
 por_current). The controller holds
-imr[3:0] in a latch that is open while pd is high, so a change of the pins
-while the macro reads takes effect at the next wake-up, which trims at the
-new code. A rising pd takes effect at once, and a falling pd starts the
-wake-up of section 5.
+imr[3:0] in a latch that is open while pd is high, and gsel likewise, so a change of
+the pins while the macro reads takes effect at the next wake-up, which
+trims at the new setting. A rising pd takes effect at once, and a falling
+pd starts the wake-up of section 5. The analog blocks take their
+power-down from the controller, which asserts it while pd is high, while
+the power-on reset asserts, and after a reset until pd has been high once.
+The reset clears the held settings to code 0 and the normal gain.
 
 7. Head current
 ===============
@@ -325,7 +363,10 @@ with one pole. Seen from x the
 gyrator is an inductance L = 1/(A1 g5 g3/Cg). The noise sources are the
 amplifier's input noise at x, Rb's thermal noise, the gyrator's output
 noise into x and the head bias's noise across the head. The output offset
-before trim is a constant at the outputs. The model's amplifier noise is
+before trim is a constant at the outputs. The model parameter gain_high
+selects the gain setting: the second stage's gain and pole, the
+amplifier's input noise and the offset before trim are fitted in each
+setting, and the other parameters are shared. The model's amplifier noise is
 fitted to a front-end bench without the pair's gate resistance, which only
 the noise bench adds (section 4), so the model reads about 0.07 nV/rtHz
 low at 20 MHz.
@@ -334,10 +375,12 @@ The model bench (benches/model.py) fits every parameter at the corner that
 it runs. Its block benches are the coupling capacitor alone, and the front
 end in read mode with the servo loop closed at DC and open at signal
 frequencies, x driven against hn, and the second stage and comparator as
-loads (benches/model/front.spice). It then runs the read path on
-transistors and on the model with the same head and loads, and prints the
-model's low corner error against the transistors' (row model_f_low). The
-tables below come from the model bench of the sign-off run.
+loads (benches/model/front.spice), run once in each gain setting. It then
+runs the read path on transistors and on the model with the same head and
+loads in both settings, and prints the model's low corner error against
+the transistors' (rows model_f_low and model_f_low_high) and the error of
+its gain step (row model_gain_step, at most 0.003 dB). The tables below
+come from the model bench of the sign-off run.
 
 .. include:: model.inc
 
@@ -357,8 +400,90 @@ restoration of its own.
    their ideal level at the corner with the most wander (drawn by
    tools/eye.py)
 
-9. Blocks
-=========
+9. Gain settings
+================
+
+gsel selects the read gain. The second stage's pair (W = 20 um by 16
+fingers at L = 0.2 a side) has a tail of 70 lvt units a side, 0.75 mA at
+tt, and 163 ohm of res_high_po (Rn) joins the two sources. In the normal
+setting Rn degenerates the pair (gm2 Rn / 2 = 0.77), which sets the second
+stage's gain to 4.2. With gsel high an lvt switch at the midpoint of a
+second poly branch shunts Rn down to 35 ohm, and the gain rises by 3 dB.
+Because the degeneration follows the poly of R2 and of the bias
+generator, whose current sets gm2, the step stays between 2.92 and
+3.10 dB over the corners. The degeneration carries no DC, and matched nfet sinks at the
+outputs take the 0.32 mA a side that the tails carry above the load's
+0.43 mA, so neither the output level nor the output pole moves with the
+setting. The controller holds gsel from pd's fall to its
+rise, so the trim always runs at the setting that the macro reads with.
+The table below gives the figures of the sign-off run in both settings,
+head at 8 mA, extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - Gain, normal (dB)
+     - 26.12
+     - 25.89
+     - 26.09
+     - 25.28
+   * - Gain step (dB)
+     - 3.10
+     - 3.10
+     - 2.97
+     - 2.92
+   * - f_high, normal / high (MHz)
+     - 187.9 / 186.3
+     - 168.7 / 165.1
+     - 154.5 / 152.6
+     - 200.3 / 202.8
+   * - f_low, normal / high (MHz)
+     - 0.475 / 0.475
+     - 0.413 / 0.413
+     - 0.389 / 0.389
+     - 0.573 / 0.573
+   * - Noise at 20 MHz, normal / high (nV/rtHz)
+     - 2.58 / 2.52
+     - 2.44 / 2.37
+     - 2.59 / 2.52
+     - 2.82 / 2.76
+   * - DAC span, normal / high (mV)
+     - 295 / 279
+     - 326 / 311
+     - 346 / 328
+     - 260 / 247
+   * - Output level shift between the settings (mV)
+     - below 0.001
+     - below 0.001
+     - below 0.001
+     - below 0.001
+
+The rows are gain_step_high (3.0 +- 0.5 dB), f_high_high, f_low_high,
+noise_high, dac_span_high and output_level_high (at most 30 mV, without
+mismatch). At tt in the high setting the whole circuit draws 10.41 mW
+(row power_high) and wakes in 2.589 us (row wakeup_high), the same as in
+the normal setting. The trimmed offset in the high setting, with five
+seeds at ss_hot and ff_hot, is at most 9.2 and 12.9 mV (row offset_high).
+Those two corners gave the largest offsets in a run of five seeds at every
+corner in the high setting (``signoff sim signoff/kasgyr.toml trim
+--corner tt,ss_cold,ss_hot,ff_hot --samples 5 --at gain_high=1``), where
+tt reached 8.4 mV and ss_cold 7.8 mV. The DAC's step is 7% smaller in the
+high setting (18.1 against 19.2 mV at tt in the dac bench), because the
+pair's output resistance takes more of R2 with less degeneration.
+
+The gain step at the supply crossings is 2.74 dB (ff, 1.62 V, 85 C) and
+3.27 dB (ss, 1.98 V, -20 C), because the tails follow the supply
+(``signoff sim signoff/kasgyr.toml gain_step --corner ff_hot --at
+vdd=1.62``, and the same at ss_cold with 1.98 V). A
+change of gsel while the macro reads takes effect at the next wake-up.
+
+10. Blocks
+==========
 
 The circuit has seven analog blocks and one controller.
 
@@ -384,8 +509,10 @@ The circuit has seven analog blocks and one controller.
      - T3/T4 integrator into 6.9 pF, T5/T6 into x, 8.2 kohm damping resistor,
        hold and reset switches, fast-settle tail and damping resistor
    * - kasgyr_stage2
-     - pfet pair at L = 0.2 with 0.96 kohm loads, 5-bit DAC and half-step
-       cell from iref
+     - pfet pair at L = 0.2 with a 0.75 mA tail a side, 163 ohm of poly
+       degeneration between the sources and a switched poly shunt for the
+       high gain setting, 0.96 kohm loads with 0.32 mA sinks, 5-bit DAC and
+       half-step cell from iref
    * - kasgyr_comp
      - pfet-input StrongARM with an SR latch
    * - kasgyr_por
@@ -394,9 +521,10 @@ The circuit has seven analog blocks and one controller.
        nfet, output inverter
    * - kasgyr_ctrl
      - wake-up sequencer, SAR search, arming latch for the power-on reset,
-       latch that holds the head code (rtl/kasgyr_ctrl.sv)
+       the analog blocks' power-down, latches that hold the head code and
+       the gain setting (rtl/kasgyr_ctrl.sv)
 
-10. Core layout
+11. Core layout
 ===============
 
 The core (kasgyr_core: input pair, gyrator and Cc) is drawn by
@@ -455,7 +583,7 @@ holds it to the kit's KLayout and Magic DRC decks, LVS against its
 schematics, a capacitance extraction, and the phase margin of its gyrator
 loop in bench fixtures (benches/core_gyrator.spice). The table below gives
 the figures of ``signoff run signoff/kasgyr_core.toml`` in the CI run of
-section 11, whose verdict was SIGNOFF PASS. The core measures
+section 12, whose verdict was SIGNOFF PASS. The core measures
 133,700 um2 in that run.
 
 .. list-table::
@@ -478,13 +606,13 @@ The main configuration simulates the extracted core, with its parallel
 fingers merged, in every bench that holds it. Its other blocks are
 simulated from their schematics.
 
-11. Verification status
+12. Verification status
 =======================
 
-The figures of sections 4, 8 and 10 that name the sign-off run come from
+The figures of sections 4, 8, 9 and 11 that name the sign-off run come from
 ``signoff run signoff/kasgyr.toml`` and ``signoff run
 signoff/kasgyr_core.toml`` in ``make test``, as CI ran it on a clean clone
-with an empty HOME on 8 cores, in 585 s and 58.8 CPU minutes. Both
+with an empty HOME on 8 cores, in 707 s and 78.6 CPU minutes. Both
 configurations gave SIGNOFF PASS. Every binding row of the specification
 is built and met at the locked corners. The stretch row cmrr, which the
 specification holds at every corner, is missed at ss_cold, ss_hot and
@@ -514,4 +642,13 @@ with long runs of equal bits closes the eye by more than half at 100 Mb/s
 of 5 mV per volt at the pair's gates is missed at tt and ss_cold. The
 head current is within its 5% limit but outside its 3% budget at ss_cold
 and ff_hot. The clock range's fast end was found before the last change to
-T5/T6 and has not been searched again (section 5).
+T5/T6 and has not been searched again (section 5). The active power,
+10.41 mW at tt, is within its 11 mW limit but above the 9.4 mW budget
+of the plan, because the second stage's tails carry 0.64 mA more for the
+high gain setting. At the crossings the power reaches 10.98 mW (ff_rhigh)
+and 11.91 mW (ff_lowv, low passives), so ``make crossings`` reports the
+rows power and power_high as missed at ff_lowv, where the specification
+holds power at tt only. The gain step meets its 3.0 +- 0.2 dB budget at the
+four corners but not at the supply crossings (section 9). The dips table
+of section 5 comes from the reset cell alone, and the supply_dip bench
+runs one dip, to 0.7 V for 1 us, on the whole circuit.

@@ -1395,3 +1395,91 @@ and the table's runs went through signoff itself. The
 planted fault of a controller that wakes on the power-on reset's release
 is now aimed at the controller's testbench, which catches it with 439
 failures, in place of four por_hold records of about 150 s.
+
+58. Second gain setting
+=======================
+
+gsel adds 3 dB in the second stage. Each side of the pair has its own
+tail, and a poly resistor Rn between the two sources degenerates the pair
+in the normal setting. In the high setting a second poly branch with an
+lvt switch at its midpoint shunts most of Rn. Rn carries no DC, so the
+setting moves neither the output level nor the output pole. Each failure
+below was met at tt and the worst corner with the dac, ac, noise and
+gain_step benches (``signoff sim``, schematic second stage, extracted
+core).
+
+A wider pair at the old 0.42 mA a side was tried first, because it costs
+no power. At four times the width gm2 reached only 6.5 mS, and with Rn
+set for the normal gain even a perfect short of Rn gave 1.67 dB at tt and
+1.45 dB at ss_hot. The pair now runs at 0.75 mA a side with twice the old
+width (gm2 9.4 mS at tt), and matched nfet sinks at the outputs take the
+added 0.32 mA a side back, so R2 carries 0.43 mA as before. A pair of
+W = 30 fingers loaded the first stage's outputs enough to bring f_high at
+ss_hot to 147 MHz (normal) and 142 MHz (high). W = 20 gives 154.5 and
+152.6 MHz there. With 60 tail units a side in place of 70, to save
+0.38 mW, the pair's undegenerated gain was barely 1.41 times the normal
+gain, and the step stayed at 2.65 to 2.80 dB even with an 800 um switch.
+
+Ideal resistors for Rn and the shunt made a step of 2.29 to 2.83 dB over
+the corners, because a fixed resistor does not track gm2. Poly like R2
+and the bias generator's resistor, whose current sets gm2, brought the
+spread to 0.12 dB. The switch sits at the shunt's midpoint, which carries
+no signal, and its 10.7 ohm is a quarter of the branch. Halving it moves
+the step by 0.11 dB.
+
+The sinks needed four fixes before the output level held within 3.1 mV of
+the old stage's at every corner. Undegenerated, they gave 9% of the
+output noise at ff_hot (2.93 nV/rtHz in all), and 587 ohm of poly under
+each side brought that to 1.3% (2.82 nV/rtHz). Their reference units of
+pbias, with their drains on the nfet diode at about 0.8 V against the
+tails' 0.26 to 0.65 V, gave about 5% too much sink current and moved the
+output level by 12.8 mV at ss_hot. The reference now feeds the diode
+through a replica of the pair, so that its units see the tails' Vds. The
+replica first ran at three times the pair's current density and moved
+the level by 39 mV at ss_hot, until it was widened to W = 12.9. A narrow
+res_high_po_0p35 under the diode did not scale with the sinks' resistor
+through its contact heads and moved the level by 22.7 mV at ff_hot. The
+diode's resistor is now five of the sinks' own units in series. The
+remaining 5 to 8 mV came from the sinks' lower drain voltage (0.4 V
+against 0.8 V) and went with sink resistors 4% shorter than the diode's
+units.
+
+The stage draws 0.70 mA more than before, so the active power at tt is
+10.41 mW in both settings, within the 11 mW limit but above the 9.4 mW
+budget. The gain step is 2.92 to 3.10 dB at the four corners and 2.74 and
+3.27 dB at the supply crossings ff at 1.62 V and ss at 1.98 V, where the
+tails follow the supply. In the high setting the DAC step is 7% smaller
+(18.1 mV against 19.6 mV at tt), because the pair's output resistance
+takes more of R2 with less degeneration. The 60 tail units added leak
+0.33 uA at ff_hot and 85 C in power-down.
+
+59. Power-down from the controller
+==================================
+
+The analog blocks take their power-down from the controller (pd_analog),
+which asserts it for pd, for the power-on reset and until pd has been high
+once since the reset. imr[3:0] and gsel are held in five kit latches with
+reset (dlrtp), open while pd is high and cleared while the reset asserts,
+because a behavioural latch with a reset raced when por_n rose with pd
+low.
+
+d_cosim drives every output low until Icarus first runs, so the whole
+circuit's operating point had the analog powered up at code 0, which the
+pd record still carried at 1 to 2 us (0.657 against 0.539 uA of analog
+current at tt and 85 C). A pulse over the first nanosecond, ORed into
+pd_analog in the co-simulation wrapper, holds the analog down there as the
+controller's reset does.
+
+At ss_cold and 0.7 V the kit buffers cannot switch, so rdy stayed near the
+dipped vdd after the controller's reset and read 245 ns high against half
+of that vdd. The analog is unbiased at that supply (head current at most
+0.02 mA). The supply_dip bench reads rdy against half the nominal supply,
+as the host's logic reads it. The returning supply recharges the blocks'
+capacitors, about 100 uA falling below 2 uA within 0.5 us with a tail near
+0.5 uA at 1 us, which read 29 uA when averaged from the return to a pulse
+0.5 us later. The bench pulses pd 1 us after the supply's return and
+averages the current over the 0.5 us before the pulse.
+
+The head's peak current from the reset to the pulse, 0.083 mA at tt, is
+the charging current while the supply returns at 2.2 V per microsecond. A
+faster return would take it past 0.1 mA.

@@ -162,9 +162,10 @@ Figures are from the extracted core unless they say otherwise.
      - medium
      - The servo residue was brought within its share (DR11). Over 30
        seeds at each corner on the current design (``make mismatch``), the
-       trimmed offset is at most 14.3 mV at ss_cold (mean 5.5, sigma
-       4.2 mV) and 12.5 mV at ff_hot (mean 5.8, sigma 2.9 mV), with no
-       sample over 20 mV. The mean plus three sigma is 18.1 mV at ss_cold.
+       trimmed offset is at most 13.7 mV at ss_cold (mean 6.0, sigma
+       3.7 mV) and 10.6 mV at ff_hot (mean 3.9, sigma 2.8 mV), with no
+       sample over 20 mV. The mean plus three sigma is 17.0 mV at ss_cold.
+       In the high gain setting it is at most 13.0 mV (ff_hot).
        The distribution is kept in the datasheet's section on wake-up and
        trim.
      - row offset; ``make mismatch``
@@ -283,11 +284,15 @@ otherwise, and the rows named are those of signoff/kasgyr.toml.
      - Second gain setting by a load ratio lowers the output pole and
        grows the DAC step.
      - high
-     - Planned as source degeneration between split tails, with the
-       degeneration in for the normal setting. The gain setting is not
-       built yet.
-     - none yet; rows on the step, f_high and the trimmed offset in the
-       high setting come with it
+     - Fixed. Source degeneration between split tails (163 ohm of poly),
+       in for the normal setting and shunted to 35 ohm by a switched poly
+       branch for the high one. The step is 2.92 to 3.10 dB, f_high in the
+       high setting at least 152.6 MHz, and the DAC span at least 246.8 mV
+       there, in the clean-clone sign-off run (datasheet, "Gain
+       settings").
+     - rows gain_step_high, f_high_high, f_low_high, noise_high,
+       dac_span_high, offset_high (five seeds at ss_hot and ff_hot),
+       power_high and wakeup_high
    * - DR25
      - Head source headroom with hn held low and a 60 ohm head at code 15.
      - medium
@@ -321,10 +326,11 @@ otherwise, and the rows named are those of signoff/kasgyr.toml.
    * - DR28
      - imr or gsel changed while the macro reads.
      - low
-     - The controller holds imr[3:0] in a latch that is open only while pd
-       is high or the power-on reset asserts.
-     - the controller's testbench (the pins changed three times during a
-       read)
+     - The controller holds imr[3:0] and gsel in latches that are open
+       only while pd is high and are cleared while the power-on reset
+       asserts (DR30).
+     - the controller's testbench (the pins changed during a read) and
+       reset test
 
 Review of the operating space and the power-on reset
 ====================================================
@@ -359,15 +365,24 @@ CI's cost.
        leaves the head biased at code 15 with rdy low and the analog at
        full current until pd is pulsed.
      - high
-     - Open. The analog blocks take their power-down from the controller,
-       and the held settings are cleared while the reset asserts.
-     - not yet run in the sign-off configuration
+     - Fixed. The analog blocks take their power-down from the controller
+       (pd, the power-on reset, or not armed since it), and the held code
+       and gain setting are cleared while the reset asserts. After the dip
+       the head current peaks at 0.083 mA while the supply returns, rdy
+       stays low, the supply current is 0.72 uA (tt) and 0.99 uA (ss_cold)
+       until the pd pulse, and the wake-up from it takes 2.589 us.
+     - rows supply_dip_head_current, supply_dip_supply_current,
+       supply_dip_rdy and supply_dip_wakeup (supply_dip bench, tt and
+       ss_cold); the controller's testbench and reset test
    * - DR31
      - At ss_cold a fall to 0.7 V in 0.5 us is caught 0.95 us later,
        while rdy stays high.
      - low
-     - Open. The datasheet is to state the dip that the reset catches.
-     - not yet run in the sign-off configuration
+     - Fixed as a statement. The datasheet gives, from the reset cell
+       alone at tt and ss_cold, the dips from 1.62 V that it catches and
+       how late, and asks the host to pulse pd after any other supply
+       event below 1.62 V. No faster detector was added.
+     - make dips (the datasheet's dips table); the supply_dip bench
    * - DR32
      - Noise on a 60 ohm head at code 11, 3.10 nV/rtHz at tt and 3.43 at
        ff_hot. The common-mode OTA's noise reaches the slice's gate
@@ -379,8 +394,12 @@ CI's cost.
      - A second gain setting by a larger second-stage tail lifts the
        outputs by about 0.16 V.
      - medium
-     - Open. The current a side stays as it is.
-     - the gain setting is not built
+     - Fixed. The tails carry 0.75 mA a side, and matched nfet sinks at
+       the outputs, fed from a replica of the pair, take the added
+       0.32 mA a side back, so R2 carries 0.43 mA as before. The output
+       level moves by less than 0.001 mV between the settings, and stays
+       within 3.1 mV of the former stage's at every corner.
+     - rows output_level_high and gain_step_high at every corner
    * - DR34
      - Strap resistance in the head-current paths, which a
        capacitance-only extraction leaves out.
@@ -455,6 +474,14 @@ its fixes and have not yet had an independent review of their own.
    * - Power-on reset cell and an arming latch in the controller, held
        head code
      - DR22, DR23 and DR28.
+   * - Second stage with split tails of 0.75 mA, degeneration switched by
+       gsel and matched sinks at the outputs; active power 10.41 mW at tt
+     - A wider pair at the former current gave at most a 1.7 dB step, and
+       the sinks keep the output level (DR24, DR33). The power is above
+       the plan's 9.4 mW budget and within the 11 mW limit.
+   * - The analog blocks' power-down and the held settings from the
+       controller, cleared by the power-on reset
+     - DR30.
    * - Whole-circuit records to 4.5 us after pd's fall at a 2 ns maximum
        step, trim_end to 10 us
      - The plan's 0.1 ns until rdy and 5 ns after cannot be set within one

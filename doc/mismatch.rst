@@ -7,7 +7,8 @@ The run below took the trim bench over fixed mismatch seeds, outside CI:
 
    make mismatch, which runs signoff sim signoff/kasgyr.toml trim --corner ss_cold,ff_hot --samples 30
 
-The table gives the trimmed offset (row offset) and the offset before trim
+The table gives the trimmed offset in the normal and the high gain setting
+(rows offset and offset_high) and the offset before trim in the normal setting
 (row offset_raw) at each corner, in mV, and the trimmed samples over 20 mV.
 
 .. list-table::
@@ -23,28 +24,42 @@ The table gives the trimmed offset (row offset) and the offset before trim
    * - offset
      - ff_hot
      - 30
-     - 12.51
-     - 5.79
-     - 2.86
+     - 10.64
+     - 3.87
+     - 2.83
      - 0
    * - offset
      - ss_cold
      - 30
-     - 14.26
-     - 5.48
-     - 4.19
+     - 13.70
+     - 6.00
+     - 3.67
+     - 0
+   * - offset_high
+     - ff_hot gain_high=1
+     - 30
+     - 12.97
+     - 4.49
+     - 3.69
+     - 0
+   * - offset_high
+     - ss_cold gain_high=1
+     - 30
+     - 11.31
+     - 5.03
+     - 2.98
      - 0
    * - offset_raw
      - ff_hot
      - 30
-     - 39.11
-     - 16.72
-     - 11.21
+     - 40.07
+     - 16.14
+     - 9.93
      - 
    * - offset_raw
      - ss_cold
      - 30
-     - 41.07
-     - 17.00
-     - 12.52
+     - 43.51
+     - 16.86
+     - 11.33
      - 

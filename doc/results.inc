@@ -13,25 +13,25 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - Status
    * - gain
      - ≥ 24.0 and ≤ 28.0 dB
-     - 25.29 dB
+     - 25.28 dB
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - f_low
      - ≤ 1.0 MHz
-     - 0.5729 MHz
+     - 0.5726 MHz
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - f_high
      - ≥ 120.0 MHz
-     - 165.6 MHz
+     - 154.5 MHz
      - ss_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - noise
      - ≤ 3.0 nV/rtHz
-     - 2.788 nV/rtHz
+     - 2.816 nV/rtHz
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -43,19 +43,19 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - dac_span
      - ≥ 240.0 mV
-     - 269.9 mV
+     - 260.2 mV
      - ff_hot
      - schematic
      - met
    * - function_typical
      - ≥ 24.0 and ≤ 28.0 dB
-     - 26.7 dB
+     - 26.73 dB
      - tt
      - extracted kasgyr_core, other blocks schematic
      - met
    * - function
      - ≥ 24.0 and ≤ 28.0 dB
-     - 26.7 dB
+     - 26.73 dB
      - tt
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -67,25 +67,25 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - power
      - ≤ 11.0 mW
-     - 9.143 mW
+     - 10.41 mW
      - tt
      - extracted kasgyr_core, other blocks schematic
      - met
    * - offset
      - ≤ 20.0 mV
-     - 14.26 mV
-     - ss_cold sample 2
+     - 12.01 mV
+     - tt sample 5
      - extracted kasgyr_core, other blocks schematic
      - met
    * - offset_raw
      - printed
-     - 40.17 mV
-     - ss_hot sample 5
+     - 44.01 mV
+     - tt sample 1
      - extracted kasgyr_core, other blocks schematic
      - stretch
    * - gyrator_pm
      - ≥ 45.0 deg
-     - 67.44 deg
+     - 67.43 deg
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -97,25 +97,25 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - startup
      - ≤ 1.0 us
-     - 0.2788 us
+     - 0.2791 us
      - ss_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - cmrr
      - ≥ 40.0 dB
-     - 29.88 dB
+     - 29.85 dB
      - ff_hot sample 3
      - extracted kasgyr_core, other blocks schematic
      - stretch, missed
    * - pd_current
      - ≤ 5.0 uA
-     - 3.855 uA
+     - 4.193 uA
      - ff_hot temp=85
      - extracted kasgyr_core, other blocks schematic
      - stretch, met
    * - model_f_low
      - ≤ 15.0 %
-     - 4.69 %
+     - 4.702 %
      - ff_hot
      - model fitted to extracted kasgyr_core, other blocks schematic
      - met
@@ -133,13 +133,13 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - flow_setup
      - ≥ 0.0 ns
-     - 6.399 ns
+     - 6.682 ns
      - tt
      - configured
      - met
    * - flow_hold
      - ≥ 0.0 ns
-     - 0.146 ns
+     - 0.144 ns
      - tt
      - configured
      - met
@@ -151,32 +151,44 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - gain_ff_low_supply
      - ≥ 24.0 and ≤ 28.0 dB
-     - 24.54 dB
+     - 24.81 dB
      - ff_hot vdd=1.62
      - extracted kasgyr_core, other blocks schematic
      - met
    * - gain_ss_high_supply
      - ≥ 24.0 and ≤ 28.0 dB
-     - 26.89 dB
+     - 26.83 dB
      - ss_cold vdd=1.98
      - extracted kasgyr_core, other blocks schematic
      - met
    * - trim_drift
      - ≤ 2.0 mV
-     - 0.682 mV
+     - 0.6878 mV
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - servo_residue
      - ≤ 1.0 mV
-     - 0.4029 mV
+     - 0.415 mV
      - ss_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - model_low_corner
      - ≤ 1.0 MHz
-     - 0.5998 MHz
+     - 0.5996 MHz
      - ff_hot
+     - model fitted to extracted kasgyr_core, other blocks schematic
+     - met
+   * - model_f_low_high
+     - ≤ 15.0 %
+     - 4.723 %
+     - ff_hot
+     - model fitted to extracted kasgyr_core, other blocks schematic
+     - met
+   * - model_gain_step
+     - ≤ 0.1 dB
+     - 0.0026 dB
+     - ss_cold
      - model fitted to extracted kasgyr_core, other blocks schematic
      - met
    * - wakeup_clock_slow
@@ -193,7 +205,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - offset_clock_fast
      - ≤ 20.0 mV
-     - 0.329 mV
+     - 0.3342 mV
      - ss_cold clock_period=1.9e-08
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -239,27 +251,51 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - tt
      - schematic
      - met
+   * - supply_dip_head_current
+     - ≤ 0.1 mA
+     - 0.08298 mA
+     - tt
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - supply_dip_supply_current
+     - ≤ 5.0 uA
+     - 0.9865 uA
+     - ss_cold
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - supply_dip_rdy
+     - ≤ 0 ns
+     - 0 ns
+     - tt
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - supply_dip_wakeup
+     - ≤ 3.0 us
+     - 2.589 us
+     - ss_cold
+     - extracted kasgyr_core, other blocks schematic
+     - met
    * - gain_codes_slow
      - ≥ 24.0 and ≤ 28.0 dB
-     - 25.66 dB
+     - 25.85 dB
      - ss_cold
      - extracted kasgyr_core, other blocks schematic
      - met
    * - gain_codes_slow_top
      - ≥ 24.0 and ≤ 28.0 dB
-     - 25.88 dB
+     - 26.08 dB
      - ss_cold
      - extracted kasgyr_core, other blocks schematic
      - met
    * - gain_codes_fast_low_supply
      - ≥ 24.0 and ≤ 28.0 dB
-     - 24.5 dB
+     - 24.77 dB
      - ff_hot vdd=1.62
      - extracted kasgyr_core, other blocks schematic
      - met
    * - gain_codes_fast_low_supply_top
      - ≥ 24.0 and ≤ 28.0 dB
-     - 24.79 dB
+     - 25.06 dB
      - ff_hot vdd=1.62
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -337,19 +373,73 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - psrr_20mhz
      - ≥ 40.0 dB
-     - 42.98 dB
+     - 42.96 dB
      - ss_cold
      - extracted kasgyr_core, other blocks schematic
      - met
    * - psrr_100mhz
      - ≥ 30.0 dB
-     - 34.03 dB
+     - 34.01 dB
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - psrr_gates_20mhz
      - ≤ 10.0 mV
-     - 6.466 mV
+     - 6.483 mV
      - ss_cold
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - gain_step_high
+     - ≥ 2.5 and ≤ 3.5 dB
+     - 3.105 dB
+     - ss_cold
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - output_level_high
+     - ≤ 30.0 mV
+     - 4.372e-05 mV
+     - ff_hot
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - dac_span_high
+     - ≥ 240.0 mV
+     - 246.8 mV
+     - ff_hot gain_high=1
+     - schematic
+     - met
+   * - f_low_high
+     - ≤ 1.0 MHz
+     - 0.5727 MHz
+     - ff_hot gain_high=1
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - f_high_high
+     - ≥ 120.0 MHz
+     - 152.6 MHz
+     - ss_hot gain_high=1
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - noise_high
+     - ≤ 3.0 nV/rtHz
+     - 2.755 nV/rtHz
+     - ff_hot gain_high=1
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - power_high
+     - ≤ 11.0 mW
+     - 10.41 mW
+     - tt gain_high=1
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - wakeup_high
+     - ≤ 3.0 us
+     - 2.589 us
+     - tt gain_high=1
+     - extracted kasgyr_core, other blocks schematic
+     - met
+   * - offset_high
+     - ≤ 20.0 mV
+     - 12.92 mV
+     - ff_hot gain_high=1 sample 5
      - extracted kasgyr_core, other blocks schematic
      - met

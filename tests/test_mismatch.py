@@ -55,7 +55,16 @@ def test_distribution_refuses_garbled_input():
 
 
 def test_document_names_the_command():
-    table = mismatch.distribution(rows([1.0, 2.0]) + rows([5.0, 7.0], name="offset_raw"), 20.0)
+    table = mismatch.distribution(rows([1.0, 2.0]) + rows([5.0, 7.0], name="offset_raw")
+                                  + rows([3.0, 4.0], corner="ff_hot gain_high=1", name="offset_high"),
+                                  20.0)
     text = mismatch.document(table, "make mismatch", 20.0)
     assert "make mismatch" in text
+    assert "ff_hot gain_high=1" in text
     assert "offset_raw" in text
+
+
+def test_document_needs_every_row():
+    table = mismatch.distribution(rows([1.0, 2.0]) + rows([5.0, 7.0], name="offset_raw"), 20.0)
+    with pytest.raises(measure.MeasureError):
+        mismatch.document(table, "make mismatch", 20.0)

@@ -15,6 +15,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+from results import list_table, write_document  # noqa: E402
 
 BENCH = "por_dips"
 CORNERS = ["tt", "ss_cold"]
@@ -90,14 +91,6 @@ def corner_dips(spec, corner):
 # ---------------------------------------------------------------------------
 # Document
 # ---------------------------------------------------------------------------
-def list_table(header, rows):
-    lines = [".. list-table::", "   :header-rows: 1", ""]
-    for row in [header] + rows:
-        lines.append(f"   * - {row[0]}")
-        lines += [f"     - {cell}" for cell in row[1:]]
-    return lines
-
-
 def cell(delay):
     return "not caught" if delay is None else f"{delay:.2f}"
 
@@ -140,12 +133,8 @@ def main(argv=None):
     except measure.MeasureError as error:
         sys.exit(f"dips: {error}")
 
-    # Write beside the target and rename, so a failed write leaves no partial table
-    partial = args.out + ".partial"
     try:
-        with open(partial, "w") as handle:
-            handle.write(text)
-        os.replace(partial, args.out)
+        write_document(args.out, text)
     except OSError as error:
         sys.exit(f"dips: cannot write {args.out}: {error.strerror}")
 

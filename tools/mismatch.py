@@ -15,8 +15,9 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
-ROWS = ("offset", "offset_raw")
-WHERE = re.compile(r"^(\S+) sample (\d+)$")
+ROWS = ("offset", "offset_high", "offset_raw")
+TRIMMED = ("offset", "offset_high")
+WHERE = re.compile(r"^(\S+(?: \S+=\S+)*) sample (\d+)$")
 
 
 def distribution(rows, limit):
@@ -47,7 +48,6 @@ def distribution(rows, limit):
 
 
 def document(table, command, limit):
-    corners = sorted({corner for _, corner in table})
     lines = [
         "..",
         "   Written by tools/mismatch.py from the run below. Do not edit.",
@@ -58,7 +58,8 @@ def document(table, command, limit):
         "",
         f"   {command}",
         "",
-        "The table gives the trimmed offset (row offset) and the offset before trim",
+        "The table gives the trimmed offset in the normal and the high gain setting",
+        "(rows offset and offset_high) and the offset before trim in the normal setting",
         f"(row offset_raw) at each corner, in mV, and the trimmed samples over {limit:g} mV.",
         "",
         ".. list-table::",
@@ -73,11 +74,12 @@ def document(table, command, limit):
         "     - Misses",
     ]
     for name in ROWS:
-        for corner in corners:
-            entry = table.get((name, corner))
-            if entry is None:
-                raise measure.MeasureError(f"row {name} has no samples at {corner}")
-            misses = "" if name != "offset" else str(entry["misses"])
+        places = [corner for row, corner in table if row == name]
+        if not places:
+            raise measure.MeasureError(f"row {name} has no samples")
+        for corner in sorted(places):
+            entry = table[(name, corner)]
+            misses = str(entry["misses"]) if name in TRIMMED else ""
             lines += [f"   * - {name}", f"     - {corner}", f"     - {entry['count']}",
                       f"     - {entry['worst']:.2f}", f"     - {entry['mean']:.2f}",
                       f"     - {entry['sigma']:.2f}", f"     - {misses}"]

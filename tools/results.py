@@ -120,6 +120,14 @@ def list_table(header, entries):
     return lines
 
 
+def write_document(path, text):
+    """Write beside the target and rename, so a failed write leaves no partial file."""
+    partial = path + ".partial"
+    with open(partial, "w") as handle:
+        handle.write(text)
+    os.replace(partial, path)
+
+
 def load_configs(paths):
     """The configurations and all their [[spec]] rows, in file order."""
     specs, configs = [], []

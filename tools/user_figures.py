@@ -16,6 +16,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
+from results import write_document  # noqa: E402
 
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 CURRENT_CORNERS = ["tt", "ss_cold"]
@@ -179,12 +180,8 @@ def main(argv=None):
     except measure.MeasureError as error:
         sys.exit(f"user figures: {error}")
 
-    # Write beside the target and rename, so a failed write leaves no partial table
-    partial = args.out + ".partial"
     try:
-        with open(partial, "w") as handle:
-            handle.write(text)
-        os.replace(partial, args.out)
+        write_document(args.out, text)
     except OSError as error:
         sys.exit(f"user figures: cannot write {args.out}: {error.strerror}")
 

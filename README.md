@@ -8,21 +8,24 @@ programmable current of up to 10 mA and amplifies the head's signal by 26 dB fro
 from a symmetrical pfet_01v8 pair, one gate sits on the head and the other
 on a single coupling capacitor, and a gm-C gyrator carries the head's DC
 across. A controller wakes the macro from power-down and trims its output
-offset with a current DAC and a StrongARM comparator. A power-on reset
-holds the controller in power-down while the supply is low, and the
-controller holds the head code from pd's fall to its rise.
+offset with a current DAC and a StrongARM comparator. A second gain
+setting (gsel high) adds 3 dB in the second stage. A power-on reset
+holds the controller in power-down while the supply is low. The
+controller holds the head code and the gain setting from pd's fall to its
+rise, and it powers the analog blocks down for pd, for the power-on reset
+and after a reset until pd is pulsed.
 
 ## Block diagram
 
 ```
-            iref          imr[3:0]                    pd, clk
+            iref          imr[3:0], gsel              pd, clk
               |              |                           |
               |              +------------------->+------v------+     +-------+
               |                                   | controller  |<----|  POR  |
-           +--v----------+       imr held         |             |     +-------+
+           +--v----------+  imr held, pd_analog   |             |     +-------+
            |  head bias  |<-----------------------+             |---> rdy
            +--+-------+--+                        +--+-------+--+
-              |       |                  hold, fast  |       | dac, half, strobe
+              |       |                  hold, fast  |       | dac, half, strobe, gsel held
    hp o-------+---||--|--- x ---+                    |       |
       head        Cc  |         |                    |       |
    hn o---------------+------+  |                    |       |
@@ -37,7 +40,25 @@ controller holds the head code from pd's fall to its rise.
                           | (drives x)    |      +---------------+
                           +---------------+
                      bias: beta multiplier on res_high_po (pbias)
+          pd_analog powers down every analog block, not only the head bias
 ```
+
+## Pins
+
+The macro's pins are listed below. The datasheet gives their levels and
+timing.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| hp, hn | analog | head terminals, head current from hp to hn |
+| outp, outn | analog out | differential output, 0.5 pF each |
+| iref | analog in | 20 uA reference sunk by the host |
+| imr[3:0] | digital in | head current code, 0.667 mA a step, held from pd's fall to its rise |
+| gsel | digital in | gain select, high adds 3 dB, held like imr[3:0] |
+| pd | digital in | power-down, high is off; its fall starts the wake-up and trim |
+| clk | digital in | controller clock, 43.5 to 52.6 MHz |
+| rdy | digital out | high once the wake-up and trim are done |
 
 ## Results
 
@@ -55,55 +76,59 @@ ff_hot and gates nothing; signoff/pending lists it with its worst figure.
 The rows from gain_ff_low_supply on are the
 project's own, for cases of the design review, the model's low corner
 against the specification's limit, the clock range, the power-up sequence
-and the power-on reset, the head codes and heads of 30 to 60 ohm, the
-common-mode loop at code 15 and the supply rejection.
+and the power-on reset, the supply dip, the head codes and heads of 30 to
+60 ohm, the common-mode loop at code 15, the supply rejection and the high
+gain setting.
 
 The core's own configuration, signoff/kasgyr_core.toml, gave SIGNOFF PASS in
 the same run: no DRC error in KLayout's or Magic's deck, an LVS match, and
 its gyrator loop's phase margin in bench fixtures at least 67.5 degrees
 over the four corners. The five planted faults were each caught.
 
-The whole of `.ci/run` took 585 s on 8 cores and 58.8 CPU minutes in that
+The whole of `.ci/run` took 707 s on 8 cores and 78.6 CPU minutes in that
 run, as it prints at its end, against a budget of 18 minutes and 100 CPU
-minutes. The 22 trim records took 1199 s of it, 54 s each, and the longest
-single records were those of por_hold, about 100 s each.
+minutes. The 32 trim records took 1716 s of it, 54 s each, and the longest
+single records were those of codes (138 s), por_hold (108 s) and
+supply_dip (100 s).
 
 <!-- results begin: written by tools/results.py -->
 Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and samples that each row names.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
-| gain | ≥ 24.0 and ≤ 28.0 dB | 25.29 dB | ff_hot | extracted kasgyr_core, other blocks schematic | met |
-| f_low | ≤ 1.0 MHz | 0.5729 MHz | ff_hot | extracted kasgyr_core, other blocks schematic | met |
-| f_high | ≥ 120.0 MHz | 165.6 MHz | ss_hot | extracted kasgyr_core, other blocks schematic | met |
-| noise | ≤ 3.0 nV/rtHz | 2.788 nV/rtHz | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| gain | ≥ 24.0 and ≤ 28.0 dB | 25.28 dB | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| f_low | ≤ 1.0 MHz | 0.5726 MHz | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| f_high | ≥ 120.0 MHz | 154.5 MHz | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| noise | ≤ 3.0 nV/rtHz | 2.816 nV/rtHz | ff_hot | extracted kasgyr_core, other blocks schematic | met |
 | headroom_10ma | ≤ 0.5 dB | 0.0331 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
-| dac_span | ≥ 240.0 mV | 269.9 mV | ff_hot | schematic | met |
-| function_typical | ≥ 24.0 and ≤ 28.0 dB | 26.7 dB | tt | extracted kasgyr_core, other blocks schematic | met |
-| function | ≥ 24.0 and ≤ 28.0 dB | 26.7 dB | tt | extracted kasgyr_core, other blocks schematic | met |
+| dac_span | ≥ 240.0 mV | 260.2 mV | ff_hot | schematic | met |
+| function_typical | ≥ 24.0 and ≤ 28.0 dB | 26.73 dB | tt | extracted kasgyr_core, other blocks schematic | met |
+| function | ≥ 24.0 and ≤ 28.0 dB | 26.73 dB | tt | extracted kasgyr_core, other blocks schematic | met |
 | wakeup | ≤ 3.0 us | 2.589 us | tt | extracted kasgyr_core, other blocks schematic | met |
-| power | ≤ 11.0 mW | 9.143 mW | tt | extracted kasgyr_core, other blocks schematic | met |
-| offset | ≤ 20.0 mV | 14.26 mV | ss_cold sample 2 | extracted kasgyr_core, other blocks schematic | met |
-| offset_raw | printed | 40.17 mV | ss_hot sample 5 | extracted kasgyr_core, other blocks schematic | stretch |
-| gyrator_pm | ≥ 45.0 deg | 67.44 deg | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| power | ≤ 11.0 mW | 10.41 mW | tt | extracted kasgyr_core, other blocks schematic | met |
+| offset | ≤ 20.0 mV | 12.01 mV | tt sample 5 | extracted kasgyr_core, other blocks schematic | met |
+| offset_raw | printed | 44.01 mV | tt sample 1 | extracted kasgyr_core, other blocks schematic | stretch |
+| gyrator_pm | ≥ 45.0 deg | 67.43 deg | ff_hot | extracted kasgyr_core, other blocks schematic | met |
 | cmloop_pm | ≥ 45.0 deg | 74.33 deg | ff_hot | schematic | met |
-| startup | ≤ 1.0 us | 0.2788 us | ss_hot | extracted kasgyr_core, other blocks schematic | met |
-| cmrr | ≥ 40.0 dB | 29.88 dB | ff_hot sample 3 | extracted kasgyr_core, other blocks schematic | stretch, missed |
-| pd_current | ≤ 5.0 uA | 3.855 uA | ff_hot temp=85 | extracted kasgyr_core, other blocks schematic | stretch, met |
-| model_f_low | ≤ 15.0 % | 4.69 % | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
+| startup | ≤ 1.0 us | 0.2791 us | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| cmrr | ≥ 40.0 dB | 29.85 dB | ff_hot sample 3 | extracted kasgyr_core, other blocks schematic | stretch, missed |
+| pd_current | ≤ 5.0 uA | 4.193 uA | ff_hot temp=85 | extracted kasgyr_core, other blocks schematic | stretch, met |
+| model_f_low | ≤ 15.0 % | 4.702 % | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
 | logic_bench | ≤ 0 | 0 | tt | configured | met |
 | logic_reset | ≤ 0 | 0 | tt | configured | met |
-| flow_setup | ≥ 0.0 ns | 6.399 ns | tt | configured | met |
-| flow_hold | ≥ 0.0 ns | 0.146 ns | tt | configured | met |
+| flow_setup | ≥ 0.0 ns | 6.682 ns | tt | configured | met |
+| flow_hold | ≥ 0.0 ns | 0.144 ns | tt | configured | met |
 | flow_route | ≤ 0 | 0 | tt | configured | met |
-| gain_ff_low_supply | ≥ 24.0 and ≤ 28.0 dB | 24.54 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
-| gain_ss_high_supply | ≥ 24.0 and ≤ 28.0 dB | 26.89 dB | ss_cold vdd=1.98 | extracted kasgyr_core, other blocks schematic | met |
-| trim_drift | ≤ 2.0 mV | 0.682 mV | ff_hot | extracted kasgyr_core, other blocks schematic | met |
-| servo_residue | ≤ 1.0 mV | 0.4029 mV | ss_hot | extracted kasgyr_core, other blocks schematic | met |
-| model_low_corner | ≤ 1.0 MHz | 0.5998 MHz | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
+| gain_ff_low_supply | ≥ 24.0 and ≤ 28.0 dB | 24.81 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
+| gain_ss_high_supply | ≥ 24.0 and ≤ 28.0 dB | 26.83 dB | ss_cold vdd=1.98 | extracted kasgyr_core, other blocks schematic | met |
+| trim_drift | ≤ 2.0 mV | 0.6878 mV | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| servo_residue | ≤ 1.0 mV | 0.415 mV | ss_hot | extracted kasgyr_core, other blocks schematic | met |
+| model_low_corner | ≤ 1.0 MHz | 0.5996 MHz | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
+| model_f_low_high | ≤ 15.0 % | 4.723 % | ff_hot | model fitted to extracted kasgyr_core, other blocks schematic | met |
+| model_gain_step | ≤ 0.1 dB | 0.0026 dB | ss_cold | model fitted to extracted kasgyr_core, other blocks schematic | met |
 | wakeup_clock_slow | ≤ 3.0 us | 2.966 us | tt clock_period=2.3e-08 | extracted kasgyr_core, other blocks schematic | met |
 | wakeup_clock_fast | ≤ 3.0 us | 2.467 us | ss_cold clock_period=1.9e-08 | extracted kasgyr_core, other blocks schematic | met |
-| offset_clock_fast | ≤ 20.0 mV | 0.329 mV | ss_cold clock_period=1.9e-08 | extracted kasgyr_core, other blocks schematic | met |
+| offset_clock_fast | ≤ 20.0 mV | 0.3342 mV | ss_cold clock_period=1.9e-08 | extracted kasgyr_core, other blocks schematic | met |
 | wakeup_powerup | ≤ 3.0 us | 2.589 us | tt | extracted kasgyr_core, other blocks schematic | met |
 | por_release | ≤ 1.62 V | 1.458 V | ss_cold | schematic | met |
 | por_hysteresis | ≥ 10.0 mV | 103.1 mV | ss_cold | schematic | met |
@@ -111,10 +136,14 @@ Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and sampl
 | powerup_pd_low_rdy | ≤ 0 ns | 0 ns | tt | extracted kasgyr_core, other blocks schematic | met |
 | wakeup_powerup_pd_low | ≤ 3.0 us | 2.589 us | tt | extracted kasgyr_core, other blocks schematic | met |
 | por_hold_rdy | ≤ 0 ns | 0 ns | tt | schematic | met |
-| gain_codes_slow | ≥ 24.0 and ≤ 28.0 dB | 25.66 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
-| gain_codes_slow_top | ≥ 24.0 and ≤ 28.0 dB | 25.88 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
-| gain_codes_fast_low_supply | ≥ 24.0 and ≤ 28.0 dB | 24.5 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
-| gain_codes_fast_low_supply_top | ≥ 24.0 and ≤ 28.0 dB | 24.79 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
+| supply_dip_head_current | ≤ 0.1 mA | 0.08298 mA | tt | extracted kasgyr_core, other blocks schematic | met |
+| supply_dip_supply_current | ≤ 5.0 uA | 0.9865 uA | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| supply_dip_rdy | ≤ 0 ns | 0 ns | tt | extracted kasgyr_core, other blocks schematic | met |
+| supply_dip_wakeup | ≤ 3.0 us | 2.589 us | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| gain_codes_slow | ≥ 24.0 and ≤ 28.0 dB | 25.85 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| gain_codes_slow_top | ≥ 24.0 and ≤ 28.0 dB | 26.08 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| gain_codes_fast_low_supply | ≥ 24.0 and ≤ 28.0 dB | 24.77 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
+| gain_codes_fast_low_supply_top | ≥ 24.0 and ≤ 28.0 dB | 25.06 dB | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
 | head_current_code12 | ≥ -5.0 and ≤ 5.0 % | 3.474 % | ff_hot | extracted kasgyr_core, other blocks schematic | met |
 | head_current_code15 | ≥ -5.0 and ≤ 5.0 % | -3.436 % | ss_cold | extracted kasgyr_core, other blocks schematic | met |
 | head_current_code12_ff_low_supply | ≥ -5.0 and ≤ 5.0 % | 0.3627 % | ff_hot vdd=1.62 | extracted kasgyr_core, other blocks schematic | met |
@@ -127,9 +156,18 @@ Figures from `signoff run signoff/kasgyr.toml`, worst over the corners and sampl
 | cmloop_gain_code15 | ≥ 20.0 dB | 36.6 dB | ff_hot | schematic | met |
 | cmloop_pm_code15_ff_low_supply | ≥ 45.0 deg | 76.94 deg | ff_hot vdd=1.62 | schematic | met |
 | cmloop_gain_code15_ff_low_supply | ≥ 20.0 dB | 32.78 dB | ff_hot vdd=1.62 | schematic | met |
-| psrr_20mhz | ≥ 40.0 dB | 42.98 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
-| psrr_100mhz | ≥ 30.0 dB | 34.03 dB | ff_hot | extracted kasgyr_core, other blocks schematic | met |
-| psrr_gates_20mhz | ≤ 10.0 mV | 6.466 mV | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| psrr_20mhz | ≥ 40.0 dB | 42.96 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| psrr_100mhz | ≥ 30.0 dB | 34.01 dB | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| psrr_gates_20mhz | ≤ 10.0 mV | 6.483 mV | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| gain_step_high | ≥ 2.5 and ≤ 3.5 dB | 3.105 dB | ss_cold | extracted kasgyr_core, other blocks schematic | met |
+| output_level_high | ≤ 30.0 mV | 4.372e-05 mV | ff_hot | extracted kasgyr_core, other blocks schematic | met |
+| dac_span_high | ≥ 240.0 mV | 246.8 mV | ff_hot gain_high=1 | schematic | met |
+| f_low_high | ≤ 1.0 MHz | 0.5727 MHz | ff_hot gain_high=1 | extracted kasgyr_core, other blocks schematic | met |
+| f_high_high | ≥ 120.0 MHz | 152.6 MHz | ss_hot gain_high=1 | extracted kasgyr_core, other blocks schematic | met |
+| noise_high | ≤ 3.0 nV/rtHz | 2.755 nV/rtHz | ff_hot gain_high=1 | extracted kasgyr_core, other blocks schematic | met |
+| power_high | ≤ 11.0 mW | 10.41 mW | tt gain_high=1 | extracted kasgyr_core, other blocks schematic | met |
+| wakeup_high | ≤ 3.0 us | 2.589 us | tt gain_high=1 | extracted kasgyr_core, other blocks schematic | met |
+| offset_high | ≤ 20.0 mV | 12.92 mV | ff_hot gain_high=1 sample 5 | extracted kasgyr_core, other blocks schematic | met |
 <!-- results end -->
 
 ## Tools
@@ -155,6 +193,7 @@ KLayout.
 | `make eye` | fits the model at the four corners and runs it over PRBS-15 NRZ at 100 and 200 Mb/s, writing doc/eye.png and doc/eye.inc |
 | `make crossings` | runs the benches once at the four supply and passive crossings (benches/crossings.toml) |
 | `make user-figures` | runs the supply rejection and head current benches and writes doc/user_figures.inc |
+| `make dips` | runs the power-on reset cell over supply dips at tt and ss_cold (benches/por_dips.toml) and writes doc/dips.inc |
 | `make results`, `make characteristics`, `make plots` | write the README table and the datasheet's tables and curves from the last runs |
 
 ## Layout of the repository
