@@ -90,14 +90,17 @@ def table(specs, found, netlists, drawn, model_rows):
     for spec in specs:
         name = spec["name"]
         values = found.get(name, [])
+
+        # A bar in reStructuredText opens a substitution, as in |Vds|
+        about = spec.get("about", name).replace("|", "\\|")
         if not values:
-            entries.append((spec.get("about", name), "", "", "", spec.get("unit", ""),
+            entries.append((about, "", "", "", spec.get("unit", ""),
                             limit_text(spec), "not measured"))
             continue
         low = min(values, key=lambda item: item[0])
         high = max(values, key=lambda item: item[0])
         middle = typical(values)
-        entries.append((spec.get("about", name),
+        entries.append((about,
                         f"{low[0]:.4g} ({low[1]})",
                         "" if middle is None else f"{middle:.4g}",
                         f"{high[0]:.4g} ({high[1]})",
