@@ -1,6 +1,6 @@
 kasgyr dac bench: second stage offset DAC span, step and gain
 * ---------------------------------------------------------------------------
-* dac.spice    second stage offset DAC span and gain in both gain settings
+* dac.spice    second stage offset DAC span and gain
 * ---------------------------------------------------------------------------
 .options num_threads=1
 
@@ -57,61 +57,15 @@ XCMP  vdd 0 outp outn clk q pd kasgyr_comp
 CLP   outp  0     0.5p
 CLN   outn  0     0.5p
 
-.save v(outp) v(outn) v(gsel) v(vdd)
+.save v(outp) v(outn)
 
 .control
-* The run's own setting first, then both settings by altering gsel, so that
-* one run gives the stage's step and its output level in each setting.
-* Vectors live in their analysis's plot, so values that cross analyses are
-* carried in variables.
-op
-let gsel_run = v(gsel)
-let vsup = v(vdd)
-set gsel_run = "$&gsel_run"
-set vsup = "$&vsup"
 ac lin 1 20e6 20e6
 let gain_db = db(mag(v(outp) - v(outn)))
 set found = "$?&gain_db"
 if $found = 1
   echo "gain_a2_db = $&gain_db"
 end
-
-* The stage's own -3 dB corner, driven from 300 ohm like the first stage's
-* loads, for telling its poles from the first stage's
-set a2_ref = "$&gain_db"
-ac dec 50 20e6 3e9
-let a2_db = db(mag(v(outp) - v(outn)))
-let a2_rel = a2_db - $a2_ref
-meas ac f3_a2_hz when a2_rel=-3 fall=1
-set found = "$?&f3_a2_hz"
-if $found = 1
-  let f3_mhz = f3_a2_hz / 1e6
-  echo "f_high_a2_mhz = $&f3_mhz"
-end
-
-alter vgsel dc = 0
-op
-let cm = (v(outp) + v(outn)) / 2
-set cm_normal = "$&cm"
-ac lin 1 20e6 20e6
-let g = db(mag(v(outp) - v(outn)))
-set g_normal = "$&g"
-alter vgsel dc = $vsup
-op
-let cm = (v(outp) + v(outn)) / 2
-set cm_high = "$&cm"
-ac lin 1 20e6 20e6
-let g = db(mag(v(outp) - v(outn)))
-set g_high = "$&g"
-alter vgsel dc = $gsel_run
-let g_step = $g_high - $g_normal
-let cm_shift = ($cm_high - $cm_normal) * 1e3
-echo "gain_a2_normal_db = $g_normal"
-echo "gain_a2_high_db = $g_high"
-echo "gain_step_a2_db = $&g_step"
-echo "v_cm_normal = $cm_normal"
-echo "v_cm_high = $cm_high"
-echo "cm_shift_a2_mv = $&cm_shift"
 
 tran 0.1n 80n
 let vdiff = v(outp) - v(outn)

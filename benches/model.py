@@ -50,10 +50,8 @@ def deck_text(name, kit=True, prelude=""):
 
 
 def in_high_setting(text):
-    """The deck with gsel high, set after the deck's own default."""
-    lines = text.splitlines()
-    lines.insert(lines.index(".control"), ".param gain_high=1")
-    return "\n".join(lines) + "\n"
+    """The deck with gsel high."""
+    return "\n".join(modelfit.with_parameter(text.splitlines(), "gain_high", 1)) + "\n"
 
 
 def simulate(name, text, outputs):

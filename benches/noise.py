@@ -36,11 +36,9 @@ def deck_text(netlist):
     lines = [title, f".include {os.environ['SIGNOFF_HEADER']}", f".include {netlist}"]
     lines += modelfit.rooted_includes(body, ROOT)
 
-    # A row's gain setting comes as an environment variable and must override
-    # the deck's own default, so it goes in just ahead of the control block
+    # A row's gain setting comes as an environment variable
     if "SIGNOFF_GAIN_HIGH" in os.environ:
-        setting = f".param gain_high={float(os.environ['SIGNOFF_GAIN_HIGH']):g}"
-        lines.insert(lines.index(".control"), setting)
+        lines = modelfit.with_parameter(lines, "gain_high", float(os.environ["SIGNOFF_GAIN_HIGH"]))
     return "\n".join(lines) + "\n"
 
 

@@ -28,7 +28,7 @@ def main():
         # The supply-dip record is cut before the fall of its last pd pulse,
         # so that only the wake-up after the dip is measured.
         if sys.argv[1] == "supply_dip":
-            columns = measure.from_last_release(columns, columns["vdd"][-1] / 2, MARGIN)
+            columns = measure.from_release(columns, columns["vdd"][-1] / 2, MARGIN, last=True)
 
         vdd = sum(columns["vdd"]) / len(columns["vdd"])
         if sys.argv[1] == "wakeup":

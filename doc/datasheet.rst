@@ -612,7 +612,8 @@ simulated from their schematics.
 The figures of sections 4, 8, 9 and 11 that name the sign-off run come from
 ``signoff run signoff/kasgyr.toml`` and ``signoff run
 signoff/kasgyr_core.toml`` in ``make test``, as CI ran it on a clean clone
-with an empty HOME on 8 cores, in 707 s and 78.6 CPU minutes. Both
+of commit 385e048 with an empty HOME on 8 cores, in 707 s and 78.6 CPU
+minutes. Both
 configurations gave SIGNOFF PASS. Every binding row of the specification
 is built and met at the locked corners. The stretch row cmrr, which the
 specification holds at every corner, is missed at ss_cold, ss_hot and

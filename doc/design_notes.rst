@@ -1406,43 +1406,47 @@ lvt switch at its midpoint shunts most of Rn. Rn carries no DC, so the
 setting moves neither the output level nor the output pole. Each failure
 below was met at tt and the worst corner with the dac, ac, noise and
 gain_step benches (``signoff sim``, schematic second stage, extracted
-core).
+core), in the design runs named in brackets. Some of those run folders
+were reused by later variants of the same trial.
 
 A wider pair at the old 0.42 mA a side was tried first, because it costs
 no power. At four times the width gm2 reached only 6.5 mS, and with Rn
 set for the normal gain even a perfect short of Rn gave 1.67 dB at tt and
-1.45 dB at ss_hot. The pair now runs at 0.75 mA a side with twice the old
+1.45 dB at ss_hot (runs wide_rn80 and wide_rn0.001). The pair now runs at 0.75 mA a side with twice the old
 width (gm2 9.4 mS at tt), and matched nfet sinks at the outputs take the
 added 0.32 mA a side back, so R2 carries 0.43 mA as before. A pair of
 W = 30 fingers loaded the first stage's outputs enough to bring f_high at
-ss_hot to 147 MHz (normal) and 142 MHz (high). W = 20 gives 154.5 and
-152.6 MHz there. With 60 tail units a side in place of 70, to save
-0.38 mW, the pair's undegenerated gain was barely 1.41 times the normal
-gain, and the step stayed at 2.65 to 2.80 dB even with an 800 um switch.
+ss_hot to 147 MHz (normal) and 142 MHz (high) (runs c2_ac_g0 and
+c2_ac_g1). W = 20 gives 154.5 and 152.6 MHz there (sign-off run). With 60
+tail units a side in place of 70, to save 0.38 mW, the pair's
+undegenerated gain was barely 1.41 times the normal gain, and the step
+stayed at 2.65 to 2.80 dB even with an 800 um switch (runs t60b_gs and
+t60_ac1).
 
 Ideal resistors for Rn and the shunt made a step of 2.29 to 2.83 dB over
-the corners, because a fixed resistor does not track gm2. Poly like R2
-and the bias generator's resistor, whose current sets gm2, brought the
-spread to 0.12 dB. The switch sits at the shunt's midpoint, which carries
-no signal, and its 10.7 ohm is a quarter of the branch. Halving it moves
-the step by 0.11 dB.
+the corners, because a fixed resistor does not track gm2 (run c1_gs). Poly
+like R2 and the bias generator's resistor, whose current sets gm2, brought
+the spread to 0.12 dB (run c2_gs). The switch sits at the shunt's
+midpoint, which carries no signal, and its 10.7 ohm is a quarter of the
+branch. Halving it moves the step by 0.11 dB (run ron_sens_gs).
 
 The sinks needed four fixes before the output level held within 3.1 mV of
 the old stage's at every corner. Undegenerated, they gave 9% of the
-output noise at ff_hot (2.93 nV/rtHz in all), and 587 ohm of poly under
-each side brought that to 1.3% (2.82 nV/rtHz). Their reference units of
-pbias, with their drains on the nfet diode at about 0.8 V against the
-tails' 0.26 to 0.65 V, gave about 5% too much sink current and moved the
-output level by 12.8 mV at ss_hot. The reference now feeds the diode
-through a replica of the pair, so that its units see the tails' Vds. The
-replica first ran at three times the pair's current density and moved
-the level by 39 mV at ss_hot, until it was widened to W = 12.9. A narrow
+output noise at ff_hot (2.93 nV/rtHz in all, run c4_noise_g0), and
+587 ohm of poly under each side brought that to 1.3% (2.82 nV/rtHz, run
+c5_noise_g0). Their reference units of pbias, with their drains on the
+nfet diode at about 0.8 V against the tails' 0.26 to 0.65 V, gave about
+5% too much sink current and moved the output level by 12.8 mV at ss_hot.
+The reference now feeds the diode through a replica of the pair, so that
+its units see the tails' Vds (run c3_gs). The replica first ran at three
+times the pair's current density and moved the level by 39 mV at ss_hot,
+until it was widened to W = 12.9 (run c6_gs_l0.5). A narrow
 res_high_po_0p35 under the diode did not scale with the sinks' resistor
 through its contact heads and moved the level by 22.7 mV at ff_hot. The
-diode's resistor is now five of the sinks' own units in series. The
-remaining 5 to 8 mV came from the sinks' lower drain voltage (0.4 V
-against 0.8 V) and went with sink resistors 4% shorter than the diode's
-units.
+diode's resistor is now five of the sinks' own units in series (run
+c5_gs). The remaining 5 to 8 mV came from the sinks' lower drain voltage
+(0.4 V against 0.8 V) and went with sink resistors 4% shorter than the
+diode's units (runs c7_gs and c10_gs, against the former stage's base_gs).
 
 The stage draws 0.70 mA more than before, so the active power at tt is
 10.41 mW in both settings, within the 11 mW limit but above the 9.4 mW
@@ -1451,7 +1455,17 @@ budget. The gain step is 2.92 to 3.10 dB at the four corners and 2.74 and
 tails follow the supply. In the high setting the DAC step is 7% smaller
 (18.1 mV against 19.6 mV at tt), because the pair's output resistance
 takes more of R2 with less degeneration. The 60 tail units added leak
-0.33 uA at ff_hot and 85 C in power-down.
+0.33 uA at ff_hot and 85 C in power-down. These figures are the clean-clone
+sign-off run's, and the steps at the crossings come from the gain_step
+bench at ff_hot with vdd at 1.62 V and at ss_cold with 1.98 V.
+
+The added current also sets a new high for the active power at the
+crossings in ``make crossings``: 10.98 mW at ff_rhigh and 11.91 mW at
+ff_lowv, where low passives raise the beta multiplier's current. The
+specification holds power at tt only, so no row gates it, but the target
+reports power and power_high as missed at ff_lowv. A supply-independent
+bias for the second stage's tails would take the low-passive spread out,
+and is left for the review of the bias generator.
 
 59. Power-down from the controller
 ==================================
@@ -1466,9 +1480,9 @@ low.
 d_cosim drives every output low until Icarus first runs, so the whole
 circuit's operating point had the analog powered up at code 0, which the
 pd record still carried at 1 to 2 us (0.657 against 0.539 uA of analog
-current at tt and 85 C). A pulse over the first nanosecond, ORed into
-pd_analog in the co-simulation wrapper, holds the analog down there as the
-controller's reset does.
+current at tt and 85 C, runs pd_tt_first and pd_tt_second). A pulse over
+the first nanosecond, ORed into pd_analog in the co-simulation wrapper,
+holds the analog down there as the controller's reset does.
 
 At ss_cold and 0.7 V the kit buffers cannot switch, so rdy stayed near the
 dipped vdd after the controller's reset and read 245 ns high against half
@@ -1477,7 +1491,8 @@ of that vdd. The analog is unbiased at that supply (head current at most
 as the host's logic reads it. The returning supply recharges the blocks'
 capacitors, about 100 uA falling below 2 uA within 0.5 us with a tail near
 0.5 uA at 1 us, which read 29 uA when averaged from the return to a pulse
-0.5 us later. The bench pulses pd 1 us after the supply's return and
+0.5 us later (run supply_dip_first at ss_cold, which also read rdy 245 ns
+high against half the dipped vdd). The bench pulses pd 1 us after the supply's return and
 averages the current over the 0.5 us before the pulse.
 
 The head's peak current from the reset to the pulse, 0.083 mA at tt, is

@@ -260,6 +260,16 @@ def test_from_release_cuts_before_the_fall():
     assert measure.wake_up(cut, 1.8, 20e6) == pytest.approx(measure.wake_up(columns, 1.8, 20e6))
 
 
+def test_from_release_cuts_before_the_last_fall():
+    columns = record()
+    times = columns["time"]
+    columns["pd"] = [1.8 if 0.3e-6 <= t < 0.4e-6 else value for t, value in zip(times, columns["pd"])]
+    first = measure.from_release(columns, 0.9, 0.1e-6)
+    last = measure.from_release(columns, 0.9, 0.1e-6, last=True)
+    assert first["time"][0] == pytest.approx(0.1e-6, abs=1e-12)
+    assert last["time"][0] == pytest.approx(0.3e-6, abs=1e-8)
+
+
 def test_from_release_refuses_missing_fall_and_short_margin():
     columns = record()
     with pytest.raises(measure.MeasureError):

@@ -211,3 +211,12 @@ def test_rooted_includes():
     rooted = modelfit.rooted_includes(lines, "/work/project")
     assert rooted == [".include /work/project/benches/head.spice", ".include /opt/kit/models.spice",
                       "Rload out 0 1k", "* .include benches/comment.spice"]
+
+
+def test_parameter_goes_ahead_of_the_control_block():
+    lines = ["title", ".param gain_high=0", "X1 a b sub", ".control", "op", ".endc", ".end"]
+    changed = modelfit.with_parameter(lines, "gain_high", 1)
+    assert changed.index(".param gain_high=1") == changed.index(".control") - 1
+    assert changed.index(".param gain_high=1") > changed.index(".param gain_high=0")
+    with pytest.raises(MeasureError):
+        modelfit.with_parameter(["title", ".end"], "gain_high", 1)

@@ -216,15 +216,19 @@ def read_columns(text, names):
     return columns
 
 
-def edge(times, values, level, rising, after=None):
-    """First time a signal crosses level in the given direction, or None."""
+def crossings(times, values, level, rising, after=None):
+    """Times at which a signal crosses level in the given direction, in order."""
     for i in range(1, len(times)):
         if after is not None and times[i] <= after:
             continue
         a, b = values[i - 1], values[i]
         if (rising and a < level <= b) or (not rising and a > level >= b):
-            return times[i - 1] + (level - a) / (b - a) * (times[i] - times[i - 1])
-    return None
+            yield times[i - 1] + (level - a) / (b - a) * (times[i] - times[i - 1])
+
+
+def edge(times, values, level, rising, after=None):
+    """First time a signal crosses level in the given direction, or None."""
+    return next(crossings(times, values, level, rising, after), None)
 
 
 def windows(times, values, period):
@@ -294,34 +298,21 @@ def wake_up(columns, vdd, tone_hz, settle_mv=5.0, band_db=1.0):
     }
 
 
-def from_release(columns, level, margin):
-    """The record from margin seconds before pd's first fall through level.
+def from_release(columns, level, margin, last=False):
+    """The record from margin seconds before pd's first (or last) fall through level.
 
-    A record that starts with a supply ramp is cut here, so that the wake-up
-    and trim measures see only the part after the supply has settled.
+    A record that starts with a supply ramp is cut at the first fall, so that
+    the wake-up and trim measures see only the part after the supply has
+    settled. One with an earlier wake-up, as around a supply dip, is cut at
+    the last.
     """
     times = columns["time"]
-    released = edge(times, columns["pd"], level, rising=False)
+    released = None
+    for released in crossings(times, columns["pd"], level, rising=False):
+        if not last:
+            break
     if released is None:
         raise MeasureError("pd never falls")
-    start = released - margin
-    if start < times[0]:
-        raise MeasureError("pd falls too early to keep the margin before it")
-    first = next(i for i, t in enumerate(times) if t >= start)
-    return {name: values[first:] for name, values in columns.items()}
-
-
-def from_last_release(columns, level, margin):
-    """The record from margin seconds before pd's last fall through level.
-
-    A record with an earlier wake-up before the last pd pulse, as on a supply
-    dip, is cut here, so that the wake-up measures see only the last one.
-    """
-    times, pd = columns["time"], columns["pd"]
-    last = next((i for i in range(len(times) - 1, 0, -1) if pd[i - 1] > level >= pd[i]), None)
-    if last is None:
-        raise MeasureError("pd never falls")
-    released = times[last - 1] + (level - pd[last - 1]) / (pd[last] - pd[last - 1]) * (times[last] - times[last - 1])
     start = released - margin
     if start < times[0]:
         raise MeasureError("pd falls too early to keep the margin before it")

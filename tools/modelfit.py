@@ -217,3 +217,15 @@ def rooted_includes(lines, root):
             line = f".include {os.path.join(root, match.group(1))}"
         rooted.append(line)
     return rooted
+
+
+def with_parameter(lines, name, value):
+    """Deck lines with .param name=value ahead of the first control block.
+
+    ngspice takes the last definition of a parameter, so this overrides the
+    deck's own default, which sits above the control block.
+    """
+    if ".control" not in lines:
+        raise MeasureError("the deck has no control block")
+    index = lines.index(".control")
+    return lines[:index] + [f".param {name}={value:g}"] + lines[index:]

@@ -62,8 +62,9 @@ timing.
 
 ## Results
 
-The figures below come from the sign-off run that `make test` made on a
-clean clone with an empty HOME on 8 cores, at the
+The figures below come from the sign-off run that `make test` made in
+`.ci/run` on a clean clone of commit 385e048 with an empty HOME on 8 cores,
+at the
 specification's corners tt (1.8 V, 27 C), ss_cold (1.62 V, -20 C), ss_hot
 (1.62 V, 85 C) and ff_hot (1.98 V, 85 C), with five mismatch seeds for the
 offset rows and ten for CMRR. The drawn core (input pair, gyrator and Cc)
