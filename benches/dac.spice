@@ -1,88 +1,70 @@
-kasgyr dac bench: second stage offset DAC span, step and gain
+kasgyr dac bench: offset DAC span and step at the outputs of the read path
 * ---------------------------------------------------------------------------
-* dac.spice    second stage offset DAC span and gain
+* dac.spice    offset DAC span and step in the analog chain
 * ---------------------------------------------------------------------------
+* The DAC's step follows R2, the second stage's output resistance at its
+* bias and the DAC's own reference, so the stage is run in the analog chain
+* as the macro runs it: pbias from the bias generator, inputs from the first
+* stage, and the host's 20 uA into iref with nothing across it.
+.include benches/head.spice
+.include spice/kasgyr_core.spice
+.include spice/kasgyr.spice
 .options num_threads=1
-
-* ---------------------------------------------------------------------------
-* Supply and bias
-* ---------------------------------------------------------------------------
-Vdd   vdd   0     {vdd}
-Vpd   pd    0     0
-Vbyp  byp   0     0
-Vgsel gsel  0     {gain_high*vdd}
 .param gain_high=0
-Vclk  clk   0     0
-
-* pbias diode, 10 uA unit
-XMPB  pbias pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=16 L=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-Ipb   pbias 0     10u
-
-* iref diode, 20 uA sunk by the host
-XMR1  iref  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR2  iref  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR3  iref  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMR4  iref  iref  vdd  vdd  sky130_fd_pr__pfet_01v8 W=5 L=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-Iref  iref  0     20u
-Rref  iref  0     1meg
 
 * ---------------------------------------------------------------------------
-* Inputs
+* Supply, reference and static controls
 * ---------------------------------------------------------------------------
-* Both inputs rest at the first stage's level; the ac drive is differential.
-Vcm   cm    0     0.41
-Vsa   cm    sa    dc 0 ac 0.5
-Vsb   cm    sb    dc 0 ac 0.5 180
-Ra    sa    ina   300
-Rb    sb    inb   300
+Vdd    vdd   0    {vdd}
+Iref   iref  0    20u
+
+* Head at 8 mA (code 12)
+XH     hp    hn   head
+Vimr3  imr3  0    {vdd}
+Vimr2  imr2  0    {vdd}
+Vlow   low   0    0
+Vgsel  gsel  0    {gain_high*vdd}
 
 * ---------------------------------------------------------------------------
 * Code sequence
 * ---------------------------------------------------------------------------
-* 0 to 20 ns code 16 (the operating point of the ac run), then codes 0, 31
-* and 15 for 20 ns each, with 100 ps edges.
-.param t1=20n t2=40n t3=60n tr=100p
-Vd0   dac0  0     pwl(0 0 {t1} 0 {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} {vdd})
-Vd1   dac1  0     pwl(0 0 {t1} 0 {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} {vdd})
-Vd2   dac2  0     pwl(0 0 {t1} 0 {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} {vdd})
-Vd3   dac3  0     pwl(0 0 {t1} 0 {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} {vdd})
-Vd4   dac4  0     pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
-Vhalf half  0     0
+* Code 16 to 20 ns (the operating point), then codes 0, 31, 15 and 15 with
+* the half step on, 20 ns each, 100 ps edges
+.param t1=20n t2=40n t3=60n t4=80n tr=100p
+Vd0    dac0  0    pwl(0 0 {t2} 0 {t2+tr} {vdd})
+Vd1    dac1  0    pwl(0 0 {t2} 0 {t2+tr} {vdd})
+Vd2    dac2  0    pwl(0 0 {t2} 0 {t2+tr} {vdd})
+Vd3    dac3  0    pwl(0 0 {t2} 0 {t2+tr} {vdd})
+Vd4    dac4  0    pwl(0 {vdd} {t1} {vdd} {t1+tr} 0 {t2} 0 {t2+tr} {vdd} {t3} {vdd} {t3+tr} 0)
+Vhalf  half  0    pwl(0 0 {t4} 0 {t4+tr} {vdd})
 
 * ---------------------------------------------------------------------------
-* Stage and loads
+* Chain and loads
 * ---------------------------------------------------------------------------
-XS2   vdd 0 ina inb outp outn pbias iref byp pd gsel dac0 dac1 dac2 dac3 dac4 half kasgyr_stage2
-XCMP  vdd 0 outp outn clk q pd kasgyr_comp
-CLP   outp  0     0.5p
-CLN   outn  0     0.5p
+XANA   vdd 0 hp hn outp outn iref low low imr2 imr3 low gsel
++      low low low low dac0 dac1 dac2 dac3 dac4 half comp     kasgyr_analog
+Coutp  outp  0    0.5p
+Coutn  outn  0    0.5p
 
 .save v(outp) v(outn)
 
 .control
-ac lin 1 20e6 20e6
-let gain_db = db(mag(v(outp) - v(outn)))
-set found = "$?&gain_db"
-if $found = 1
-  echo "gain_a2_db = $&gain_db"
-end
-
-tran 0.1n 80n
+tran 0.1n 100n
 let vdiff = v(outp) - v(outn)
 let vcm   = (v(outp) + v(outn)) / 2
 meas tran v16  find vdiff at=19.5n
 meas tran v0   find vdiff at=39.5n
 meas tran v31  find vdiff at=59.5n
 meas tran v15  find vdiff at=79.5n
+meas tran v15h find vdiff at=99.5n
 meas tran cm16 find vcm   at=19.5n
 meas tran cm15 find vcm   at=79.5n
 
-* Print nothing from a measure that found no value
-set found = "$?&v0$?&v15$?&v16$?&v31"
-if $found = 1111
-  let mid  = (v15 + v16) / 2
-  let up   = (v31 - mid) * 1e3
-  let down = (mid - v0) * 1e3
+* Span from code 15 with the half step on, the trim's middle
+set found = "$?&v0$?&v15$?&v15h$?&v16$?&v31"
+if $found = 11111
+  let up   = (v31 - v15h) * 1e3
+  let down = (v15h - v0) * 1e3
   let span = up
   if down < up
     let span = down

@@ -97,7 +97,7 @@ XMSP  nbias pd    vss  vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as
 * 30 units a side, 0.32 mA at tt, the current of the 30 tail units added
 * for the gain setting. 587 ohm of poly under each side (gm Rs = 2.2) cuts
 * their share of the output noise at ff_hot from 9% to 1.3%, and leaves
-* 0.20 V of Vds above 0.11 V of Vdsat at ss_cold with the DAC at its end.
+* 0.19 V of Vds above 0.11 V of Vdsat at ss_cold with the DAC at its end.
 * Their resistors are 4% shorter than the diode's units, which takes up
 * the sinks' lower drain voltage (0.4 V against 0.8 V). L = 0.5 keeps
 * their drains small on the outputs.
@@ -116,22 +116,46 @@ XIPDN pdb   pd    vss  vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as
 
 * Bypass enable
 * bypb = not (byp and not pd). The bypass stays open in power-down, so that
-* the gate pull-up cannot reach the iref diode.
+* the gate pull-up cannot reach the reference diode.
 XBNP1 bypb  byp   vdd  vdd  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBNP2 bypb  pdb   vdd  vdd  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBNN1 bypb  byp   bypn vss  sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBNN2 bypn  pdb   vss  vss  sky130_fd_pr__nfet_01v8     W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
+* DAC reference
+* The reference diode carries two iref units and one pbias tail unit, 10.0
+* and 11.1 uA at tt. R2 and the pair's output resistance fall with low poly
+* and heat, where the bias generator's current, which goes as 1/(u R^2),
+* rises, so the sum holds the step at 17.4 to 21.9 mV over the corners in
+* both settings.
+
+* iref leg gate, pulled up in power-down
+XGRN  irg   pdb   iref vss  sky130_fd_pr__nfet_01v8     W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGRP  irg   pd    iref vdd  sky130_fd_pr__pfet_01v8     W=1    L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XGRU  irg   pdb   vdd  vdd  sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Sum into the nfet mirror
+XMRI  nsum  irg   vdd  vdd  sky130_fd_pr__pfet_01v8     W=5    L=1    m=2  mult=2  ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMRP  nsum  pbias vdd  vdd  sky130_fd_pr__pfet_01v8_lvt W=16   L=2    ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMND  nsum  nsum  vss  vss  sky130_fd_pr__nfet_01v8     W=8    L=2    ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMNM  dref  nsum  vss  vss  sky130_fd_pr__nfet_01v8     W=9    L=2    ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMNP  nsum  pd    vss  vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* Reference diode of two units. The mirror's 9/8 sets a unit to 11.7 uA at
+* tt, which leaves a span of 245 mV with slow devices and low poly at
+* 1.62 V and -20 C.
+XMDR  dref  dref  vdd  vdd  sky130_fd_pr__pfet_01v8     W=12.9 L=1    m=2  mult=2  ad=3.74 as=3.74 pd=26.38 ps=26.38
+
 * Gate filter
 * 1 Mohm against the filter capacitor and 33 unit gates, 48 kHz
-XRF   iref  dgate vdd  sky130_fd_pr__res_high_po_0p35 L=1000
+XRF   dref  dgate vdd  sky130_fd_pr__res_high_po_0p35 L=1000
 XCF   dgate vdd   sky130_fd_pr__cap_mim_m3_1 W=22 L=22
-* transmission gate, because iref sits near 0.64 V, where a pfet switch
-* alone does not turn on
+* transmission gate, because dref sits at 0.39 to 0.89 V, where a pfet
+* switch alone does not turn on
 XBEP  bypen bypb  vdd  vdd  sky130_fd_pr__pfet_01v8     W=0.84 L=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XBEN  bypen bypb  vss  vss  sky130_fd_pr__nfet_01v8     W=0.42 L=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMBY  dgate bypb  iref vdd  sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMBN  dgate bypen iref vss  sky130_fd_pr__nfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBY  dgate bypb  dref vdd  sky130_fd_pr__pfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMBN  dgate bypen dref vss  sky130_fd_pr__nfet_01v8     W=2    L=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Power-down pull-up
 * Long and narrow, because a short one leaks about 6 nA at 85 C into the
@@ -141,11 +165,10 @@ XMPD  dgate pdb   vdd  vdd  sky130_fd_pr__pfet_01v8     W=0.42 L=1    ad=0.12 as
 * ---------------------------------------------------------------------------
 * DAC
 * ---------------------------------------------------------------------------
-* A unit is W=12.9 L=1 on the filtered iref gate, 11.5 uA, a step of 19.2 mV
-* at the output at tt in the normal setting and 18.1 mV in the high one,
-* where the pair's output resistance, less degenerated, takes 5% more of
-* R2. ro and R2 are both lowest at ff_hot, where the span is 260 mV in the
-* normal setting and 247 mV in the high one.
+* A unit is W=12.9 L=1 on the filtered reference gate, 11.7 uA at tt, a
+* step of 19.2 mV at the output in the normal setting and 18.0 mV in the
+* high one, where the pair's output resistance, less degenerated, takes 6%
+* more of R2. The span is least at ss_cold, 282 mV and 269 mV.
 * Every unit is its own instance so that each draws its own mismatch.
 * The steering switches are 1 um wide per unit.
 
