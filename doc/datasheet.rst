@@ -23,7 +23,9 @@ between the two sources, and gsel shunts most of the degeneration to add
 controller trim the offset by successive approximation at the end of every
 wake-up. A beta-multiplier bias on res_high_po sets the amplifier's
 currents, so the gain follows the ratio of poly resistors. The head current
-and the DAC are mirrored from the host's 20 uA reference. A Verilog-A model
+is mirrored from the host's 20 uA reference. The DAC's units are mirrored
+from that reference and the bias generator's current together, so that
+the DAC's step follows R2. A Verilog-A model
 of the read path, fitted to block benches at each corner, serves the
 records that are too long for transistor simulation (section 8).
 
@@ -210,10 +212,10 @@ The clock may run from 43.5 to 52.6 MHz. The wake-up is a count of about
 128 cycles, so at the slow end it approaches 3 us, and the rows
 wakeup_clock_slow (43.5 MHz, tt and ss_hot) and wakeup_clock_fast
 (52.6 MHz, ss_cold) hold it there in the sign-off run, at 2.966 us (tt
-and ss_hot) and 2.467 us. At the fast end the servo has the least time to settle before the first
+and ss_hot) and 2.466 us. At the fast end the servo has the least time to settle before the first
 strobe, and the trim stores what is left of its error. The row
 offset_clock_fast holds the trimmed offset at 52.6 MHz at ss_cold and
-ss_hot, without mismatch (0.33 mV at most). The two ends were found by
+ss_hot, without mismatch (0.32 mV at most). The two ends were found by
 wakeup and trim runs at 42.6 to 62.5 MHz made before T5/T6 were resized
 (design notes, "Clock range of the wake-up"). At 42.6 MHz the wake-up took
 3.016 us at tt. At 55.6 MHz the trimmed offset at ss_cold was 20.8 mV
@@ -283,7 +285,7 @@ in 0.5 us, and pulses pd 1 us after the return. In the sign-off run the
 head current from the reset's assertion to the pulse peaked at 0.083 mA
 (tt) and 0.078 mA (ss_cold), the charging current while the supply
 returns, rdy was never high, and the supply current before the pulse,
-without the controller's leakage, was 0.72 and 0.99 uA (rows
+without the controller's leakage, was 0.72 and 0.98 uA (rows
 supply_dip_head_current, supply_dip_rdy and supply_dip_supply_current).
 The wake-up from the pulse took 2.589 us at both corners (row
 supply_dip_wakeup).
@@ -298,11 +300,12 @@ to be caught. Below about 0.9 V rdy is not defined.
 .. include:: dips.inc
 
 The trimmed offset's spread over mismatch is taken from a longer run than
-the sign-off's five seeds a corner, 30 seeds at each of the two corners
-with the largest DAC step and the smallest span, in both gain settings, on
-the current design. No sample exceeds 20 mV. In the normal setting the
-mean plus three sigma is 17.0 mV at ss_cold and 12.4 mV at ff_hot, and in
-the high setting 14.0 and 15.6 mV.
+the sign-off's five seeds a corner, 30 seeds in both gain settings at
+ss_cold, where the DAC's span is least, and at ff_hot, where the sign-off
+run's trimmed offset in the high setting is largest, on the current
+design. No sample exceeds 20 mV. In the normal setting the mean plus three
+sigma is 16.2 mV at ss_cold and 16.6 mV at ff_hot, and in the high setting
+13.4 and 15.5 mV.
 
 .. include:: mismatch.rst
 
@@ -410,8 +413,8 @@ setting Rn degenerates the pair (gm2 Rn / 2 = 0.77), which sets the second
 stage's gain to 4.2. With gsel high an lvt switch at the midpoint of a
 second poly branch shunts Rn down to 35 ohm, and the gain rises by 3 dB.
 Because the degeneration follows the poly of R2 and of the bias
-generator, whose current sets gm2, the step stays between 2.92 and
-3.10 dB over the corners. The degeneration carries no DC, and matched nfet sinks at the
+generator, whose current sets gm2, the step stays between 2.91 and
+3.11 dB over the corners. The degeneration carries no DC, and matched nfet sinks at the
 outputs take the 0.32 mA a side that the tails carry above the load's
 0.43 mA, so neither the output level nor the output pole moves with the
 setting. The controller holds gsel from pd's fall to its
@@ -428,20 +431,20 @@ head at 8 mA, extracted core.
      - ss_hot
      - ff_hot
    * - Gain, normal (dB)
-     - 26.12
+     - 26.11
      - 25.89
-     - 26.09
-     - 25.28
+     - 26.10
+     - 25.25
    * - Gain step (dB)
      - 3.10
-     - 3.10
+     - 3.11
      - 2.97
-     - 2.92
+     - 2.91
    * - f_high, normal / high (MHz)
-     - 187.9 / 186.3
-     - 168.7 / 165.1
-     - 154.5 / 152.6
-     - 200.3 / 202.8
+     - 187.8 / 186.2
+     - 169.0 / 165.4
+     - 154.6 / 152.7
+     - 200.0 / 202.6
    * - f_low, normal / high (MHz)
      - 0.475 / 0.475
      - 0.413 / 0.413
@@ -453,10 +456,10 @@ head at 8 mA, extracted core.
      - 2.59 / 2.52
      - 2.82 / 2.76
    * - DAC span, normal / high (mV)
-     - 295 / 279
-     - 326 / 311
-     - 346 / 328
-     - 260 / 247
+     - 295 / 277
+     - 282 / 269
+     - 335 / 317
+     - 301 / 277
    * - Output level shift between the settings (mV)
      - below 0.001
      - below 0.001
@@ -465,18 +468,19 @@ head at 8 mA, extracted core.
 
 The rows are gain_step_high (3.0 +- 0.5 dB), f_high_high, f_low_high,
 noise_high, dac_span_high and output_level_high (at most 30 mV, without
-mismatch). At tt in the high setting the whole circuit draws 10.41 mW
+mismatch). At tt in the high setting the whole circuit draws 10.51 mW
 (row power_high) and wakes in 2.589 us (row wakeup_high), the same as in
 the normal setting. The trimmed offset in the high setting, with five
-seeds at ss_hot and ff_hot, is at most 9.2 and 12.9 mV (row offset_high).
-Those two corners gave the largest offsets in a run of five seeds at every
-corner in the high setting (``signoff sim signoff/kasgyr.toml trim
---corner tt,ss_cold,ss_hot,ff_hot --samples 5 --at gain_high=1``), where
-tt reached 8.4 mV and ss_cold 7.8 mV. The DAC's step is 7% smaller in the
-high setting (18.1 against 19.2 mV at tt in the dac bench), because the
-pair's output resistance takes more of R2 with less degeneration.
+seeds at ss_hot and ff_hot, is at most 7.3 and 13.0 mV (row offset_high).
+The same five seeds at the other two corners in the high setting gave at
+most 6.8 mV at tt and 6.5 mV at ss_cold (``signoff sim
+signoff/kasgyr.toml trim --corner tt,ss_cold --samples 5 --at
+gain_high=1``), so the row holds the two corners with the largest
+offsets. The DAC's step is 6% smaller in the high setting (18.0 against
+19.2 mV at tt in the dac bench), because the pair's output resistance
+takes more of R2 with less degeneration.
 
-The gain step at the supply crossings is 2.74 dB (ff, 1.62 V, 85 C) and
+The gain step at the supply crossings is 2.73 dB (ff, 1.62 V, 85 C) and
 3.27 dB (ss, 1.98 V, -20 C), because the tails follow the supply
 (``signoff sim signoff/kasgyr.toml gain_step --corner ff_hot --at
 vdd=1.62``, and the same at ss_cold with 1.98 V). A
@@ -512,7 +516,7 @@ The circuit has seven analog blocks and one controller.
      - pfet pair at L = 0.2 with a 0.75 mA tail a side, 163 ohm of poly
        degeneration between the sources and a switched poly shunt for the
        high gain setting, 0.96 kohm loads with 0.32 mA sinks, 5-bit DAC and
-       half-step cell from iref
+       half-step cell on a reference summed from iref and pbias
    * - kasgyr_comp
      - pfet-input StrongARM with an SR latch
    * - kasgyr_por
@@ -612,7 +616,7 @@ simulated from their schematics.
 The figures of sections 4, 8, 9 and 11 that name the sign-off run come from
 ``signoff run signoff/kasgyr.toml`` and ``signoff run
 signoff/kasgyr_core.toml`` in ``make test``, as CI ran it on a clean clone
-of commit 385e048 with an empty HOME on 8 cores, in 707 s and 78.6 CPU
+of commit 6c512ad with an empty HOME on 8 cores, in 502 s and 53.9 CPU
 minutes. Both
 configurations gave SIGNOFF PASS. Every binding row of the specification
 is built and met at the locked corners. The stretch row cmrr, which the
@@ -644,12 +648,13 @@ of 5 mV per volt at the pair's gates is missed at tt and ss_cold. The
 head current is within its 5% limit but outside its 3% budget at ss_cold
 and ff_hot. The clock range's fast end was found before the last change to
 T5/T6 and has not been searched again (section 5). The active power,
-10.41 mW at tt, is within its 11 mW limit but above the 9.4 mW budget
+10.51 mW at tt, is within its 11 mW limit but above the 9.4 mW budget
 of the plan, because the second stage's tails carry 0.64 mA more for the
-high gain setting. At the crossings the power reaches 10.98 mW (ff_rhigh)
-and 11.91 mW (ff_lowv, low passives), so ``make crossings`` reports the
-rows power and power_high as missed at ff_lowv, where the specification
-holds power at tt only. The gain step meets its 3.0 +- 0.2 dB budget at the
+high gain setting and the DAC's reference, with its units, adds 0.10 mW.
+At the crossings the power reaches 11.07 mW (ff_rhigh) and 12.10 mW
+(ff_lowv, low passives), so ``make crossings`` reports the rows power and
+power_high as missed at both, where the specification holds power at tt
+only. The gain step meets its 3.0 +- 0.2 dB budget at the
 four corners but not at the supply crossings (section 9). The dips table
 of section 5 comes from the reset cell alone, and the supply_dip bench
 runs one dip, to 0.7 V for 1 us, on the whole circuit.

@@ -1498,3 +1498,47 @@ averages the current over the 0.5 us before the pulse.
 The head's peak current from the reset to the pulse, 0.083 mA at tt, is
 the charging current while the supply returns at 2.2 V per microsecond. A
 faster return would take it past 0.1 mA.
+
+60. Offset DAC span over the corners
+====================================
+
+The DAC's units were mirrored from iref alone, and their step at the
+output is the unit current times R2 in parallel with the second stage's
+output resistance. Both fall at ff_hot, where R2 is low poly and the tails
+run at 1.04 mA a side. In the analog chain, with pbias from the bias
+generator, inputs from the first stage and a plain 20 uA into iref, the
+span at ff_hot was 240.1 mV in the normal setting and 221.3 mV in the high
+one (run dac_base). The former dac bench ran the stage alone on an ideal
+pbias diode, with 1 Mohm across its 20 uA reference, and gave 260 and
+247 mV there. The dac bench now runs the analog chain as the macro does.
+The runs below are ``signoff sim`` of the dac bench at the four corners in
+both settings, with the crossings of benches/crossings.toml where named.
+
+Per microampere of unit current, the step moved from 0.84 (ff_hot) to 1.18
+(ss_hot) times its value at tt, and the bias generator's current from 0.71
+(ss_cold) to 1.39 (ff_hot) times its own (run probe, an operating point of
+the same chain). Neither current alone follows R2, because the bias
+generator's goes as 1/(u R^2) and overshoots at both ends. The DAC's
+reference diode now carries a mirror of two iref units plus one pbias tail
+unit, about half each at tt, behind the same 48 kHz gate filter.
+
+The first cut mirrored the sum 1:1 through nfets of W = 4 at L = 2, whose
+diode sat at 0.85 V. Its units carried 10.3 uA at tt, and the span at
+ss_cold in the high setting was 237.6 mV (run a1). Nfets of W = 8 with the
+mirror at W = 8.8 gave 262.8 mV there, but 239.8 mV in the high setting at
+ss_rlow, where slow devices meet low poly (runs a2 and a2x). With the
+mirror at W = 9 a unit carries 11.7 uA at tt. The span is then at least
+268.8 mV at the locked corners and 245.3 mV at ss_rlow, and the largest
+step, 21.9 mV at ss_hot, stays just under the former 22.0 mV (run a3).
+
+The reference and the larger units add 0.10 mW at tt (10.51 mW), and 0.19
+mW at ff_lowv (12.10 mW in ``make crossings``), where low poly raises the
+pbias share. The DAC's gate, pulled to vdd in power-down, used to meet the
+iref diode when the bypass closed at pd's fall. At ss_cold it lifted iref
+from 0.39 to 1.37 V and the head current started about 0.1 us later (runs
+wk_old and wk_new, the wake-up's first 1.2 us with the stage's nodes
+saved). The gate now meets the reference diode, and the servo residue at
+ss_cold moved from 0.19 to 0.74 mV, within its 1 mV row. CMRR at ff_hot,
+sample 3, is 29.8537 dB against 29.8542 dB before (run cmrr_old on the
+former stage). The sinks keep 88 mV above saturation at ss_cold with the
+DAC at an end (run sink_new).

@@ -51,7 +51,8 @@ cut follows in its own section.
      - DAC span at ss_cold and step at ff_hot, with the DAC biased from the
        beta multiplier.
      - medium
-     - DAC mirrored from iref, so its span follows R2 alone.
+     - DAC mirrored from iref, later from iref and the bias generator
+       together (DR37).
      - rows dac_span and offset
    * - DR5
      - Noise at ss_hot from the common-mode loop's zero resistor on the
@@ -162,9 +163,9 @@ Figures are from the extracted core unless they say otherwise.
      - medium
      - The servo residue was brought within its share (DR11). Over 30
        seeds at each corner on the current design (``make mismatch``), the
-       trimmed offset is at most 13.7 mV at ss_cold (mean 6.0, sigma
-       3.7 mV) and 10.6 mV at ff_hot (mean 3.9, sigma 2.8 mV), with no
-       sample over 20 mV. The mean plus three sigma is 17.0 mV at ss_cold.
+       trimmed offset is at most 15.8 mV at ss_cold (mean 5.2, sigma
+       3.7 mV) and 13.2 mV at ff_hot (mean 6.0, sigma 3.6 mV), with no
+       sample over 20 mV. The mean plus three sigma is 16.6 mV at ff_hot.
        In the high gain setting it is at most 13.0 mV (ff_hot).
        The distribution is kept in the datasheet's section on wake-up and
        trim.
@@ -286,8 +287,8 @@ otherwise, and the rows named are those of signoff/kasgyr.toml.
      - high
      - Fixed. Source degeneration between split tails (163 ohm of poly),
        in for the normal setting and shunted to 35 ohm by a switched poly
-       branch for the high one. The step is 2.92 to 3.10 dB, f_high in the
-       high setting at least 152.6 MHz, and the DAC span at least 246.8 mV
+       branch for the high one. The step is 2.91 to 3.11 dB, f_high in the
+       high setting at least 152.7 MHz, and the DAC span at least 268.8 mV
        there, in the clean-clone sign-off run (datasheet, "Gain
        settings").
      - rows gain_step_high, f_high_high, f_low_high, noise_high,
@@ -369,7 +370,7 @@ CI's cost.
        (pd, the power-on reset, or not armed since it), and the held code
        and gain setting are cleared while the reset asserts. After the dip
        the head current peaks at 0.083 mA while the supply returns, rdy
-       stays low, the supply current is 0.72 uA (tt) and 0.99 uA (ss_cold)
+       stays low, the supply current is 0.72 uA (tt) and 0.98 uA (ss_cold)
        until the pd pulse, and the wake-up from it takes 2.589 us.
      - rows supply_dip_head_current, supply_dip_supply_current,
        supply_dip_rdy and supply_dip_wakeup (supply_dip bench, tt and
@@ -429,6 +430,13 @@ CI's cost.
        ss_cold, ss_hot and ff_hot. The miss is DR29's and stays listed.
      - row cmrr (stretch) at every corner with ten seeds; signoff/pending
        key cmrr-corners
+   * - DR37
+     - DAC span at ff_hot in the high setting, 221.3 mV in the analog
+       chain.
+     - low
+     - Fixed. The DAC's reference sums iref and a pbias unit, and the span
+       is at least 268.8 mV.
+     - rows dac_span and dac_span_high
 
 Changes since the review
 ========================
@@ -475,7 +483,7 @@ its fixes and have not yet had an independent review of their own.
        head code
      - DR22, DR23 and DR28.
    * - Second stage with split tails of 0.75 mA, degeneration switched by
-       gsel and matched sinks at the outputs; active power 10.41 mW at tt
+       gsel and matched sinks at the outputs; active power 10.51 mW at tt
      - A wider pair at the former current gave at most a 1.7 dB step, and
        the sinks keep the output level (DR24, DR33). The power is above
        the plan's 9.4 mW budget and within the 11 mW limit.

@@ -24,42 +24,42 @@ The table gives the trimmed offset in the normal and the high gain setting
    * - offset
      - ff_hot
      - 30
-     - 10.64
-     - 3.87
-     - 2.83
+     - 13.18
+     - 5.96
+     - 3.56
      - 0
    * - offset
      - ss_cold
      - 30
-     - 13.70
-     - 6.00
+     - 15.81
+     - 5.15
      - 3.67
      - 0
    * - offset_high
      - ff_hot gain_high=1
      - 30
-     - 12.97
-     - 4.49
-     - 3.69
+     - 13.02
+     - 5.02
+     - 3.48
      - 0
    * - offset_high
      - ss_cold gain_high=1
      - 30
-     - 11.31
-     - 5.03
-     - 2.98
+     - 11.26
+     - 4.67
+     - 2.91
      - 0
    * - offset_raw
      - ff_hot
      - 30
-     - 40.07
-     - 16.14
-     - 9.93
+     - 42.01
+     - 16.55
+     - 10.77
      - 
    * - offset_raw
      - ss_cold
      - 30
-     - 43.51
-     - 16.86
-     - 11.33
+     - 43.20
+     - 16.75
+     - 11.19
      - 

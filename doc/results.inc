@@ -13,7 +13,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - Status
    * - gain
      - ≥ 24.0 and ≤ 28.0 dB
-     - 25.28 dB
+     - 25.25 dB
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -25,13 +25,13 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - f_high
      - ≥ 120.0 MHz
-     - 154.5 MHz
+     - 154.6 MHz
      - ss_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - noise
      - ≤ 3.0 nV/rtHz
-     - 2.816 nV/rtHz
+     - 2.819 nV/rtHz
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -43,19 +43,19 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - dac_span
      - ≥ 240.0 mV
-     - 260.2 mV
-     - ff_hot
-     - schematic
+     - 281.7 mV
+     - ss_cold
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - function_typical
      - ≥ 24.0 and ≤ 28.0 dB
-     - 26.73 dB
+     - 26.72 dB
      - tt
      - extracted kasgyr_core, other blocks schematic
      - met
    * - function
      - ≥ 24.0 and ≤ 28.0 dB
-     - 26.73 dB
+     - 26.72 dB
      - tt
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -67,20 +67,20 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - power
      - ≤ 11.0 mW
-     - 10.41 mW
+     - 10.51 mW
      - tt
      - extracted kasgyr_core, other blocks schematic
      - met
    * - offset
      - ≤ 20.0 mV
-     - 12.01 mV
-     - tt sample 5
+     - 10.81 mV
+     - ss_hot sample 1
      - extracted kasgyr_core, other blocks schematic
      - met
    * - offset_raw
      - printed
-     - 44.01 mV
-     - tt sample 1
+     - 44.59 mV
+     - ss_hot sample 1
      - extracted kasgyr_core, other blocks schematic
      - stretch
    * - gyrator_pm
@@ -97,7 +97,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - startup
      - ≤ 1.0 us
-     - 0.2791 us
+     - 0.2544 us
      - ss_hot
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -109,7 +109,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - stretch, missed
    * - pd_current
      - ≤ 5.0 uA
-     - 4.193 uA
+     - 4.198 uA
      - ff_hot temp=85
      - extracted kasgyr_core, other blocks schematic
      - stretch, met
@@ -151,7 +151,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - gain_ff_low_supply
      - ≥ 24.0 and ≤ 28.0 dB
-     - 24.81 dB
+     - 24.8 dB
      - ff_hot vdd=1.62
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -163,19 +163,19 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - trim_drift
      - ≤ 2.0 mV
-     - 0.6878 mV
+     - 0.6782 mV
      - ff_hot
      - extracted kasgyr_core, other blocks schematic
      - met
    * - servo_residue
      - ≤ 1.0 mV
-     - 0.415 mV
-     - ss_hot
+     - 0.7426 mV
+     - ss_cold
      - extracted kasgyr_core, other blocks schematic
      - met
    * - model_low_corner
      - ≤ 1.0 MHz
-     - 0.5996 MHz
+     - 0.5995 MHz
      - ff_hot
      - model fitted to extracted kasgyr_core, other blocks schematic
      - met
@@ -199,13 +199,13 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - wakeup_clock_fast
      - ≤ 3.0 us
-     - 2.467 us
+     - 2.466 us
      - ss_cold clock_period=1.9e-08
      - extracted kasgyr_core, other blocks schematic
      - met
    * - offset_clock_fast
      - ≤ 20.0 mV
-     - 0.3342 mV
+     - 0.3189 mV
      - ss_cold clock_period=1.9e-08
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -259,7 +259,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - supply_dip_supply_current
      - ≤ 5.0 uA
-     - 0.9865 uA
+     - 0.9841 uA
      - ss_cold
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -289,13 +289,13 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - gain_codes_fast_low_supply
      - ≥ 24.0 and ≤ 28.0 dB
-     - 24.77 dB
+     - 24.75 dB
      - ff_hot vdd=1.62
      - extracted kasgyr_core, other blocks schematic
      - met
    * - gain_codes_fast_low_supply_top
      - ≥ 24.0 and ≤ 28.0 dB
-     - 25.06 dB
+     - 25.05 dB
      - ff_hot vdd=1.62
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -385,27 +385,27 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - psrr_gates_20mhz
      - ≤ 10.0 mV
-     - 6.483 mV
+     - 6.479 mV
      - ss_cold
      - extracted kasgyr_core, other blocks schematic
      - met
    * - gain_step_high
      - ≥ 2.5 and ≤ 3.5 dB
-     - 3.105 dB
+     - 3.108 dB
      - ss_cold
      - extracted kasgyr_core, other blocks schematic
      - met
    * - output_level_high
      - ≤ 30.0 mV
-     - 4.372e-05 mV
-     - ff_hot
+     - 4.023e-05 mV
+     - tt
      - extracted kasgyr_core, other blocks schematic
      - met
    * - dac_span_high
      - ≥ 240.0 mV
-     - 246.8 mV
-     - ff_hot gain_high=1
-     - schematic
+     - 268.8 mV
+     - ss_cold gain_high=1
+     - extracted kasgyr_core, other blocks schematic
      - met
    * - f_low_high
      - ≤ 1.0 MHz
@@ -415,19 +415,19 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - f_high_high
      - ≥ 120.0 MHz
-     - 152.6 MHz
+     - 152.7 MHz
      - ss_hot gain_high=1
      - extracted kasgyr_core, other blocks schematic
      - met
    * - noise_high
      - ≤ 3.0 nV/rtHz
-     - 2.755 nV/rtHz
+     - 2.756 nV/rtHz
      - ff_hot gain_high=1
      - extracted kasgyr_core, other blocks schematic
      - met
    * - power_high
      - ≤ 11.0 mW
-     - 10.41 mW
+     - 10.51 mW
      - tt gain_high=1
      - extracted kasgyr_core, other blocks schematic
      - met
@@ -439,7 +439,7 @@ Figures from ``signoff run signoff/kasgyr.toml``, worst over the corners and sam
      - met
    * - offset_high
      - ≤ 20.0 mV
-     - 12.92 mV
-     - ff_hot gain_high=1 sample 5
+     - 13.02 mV
+     - ff_hot gain_high=1 sample 4
      - extracted kasgyr_core, other blocks schematic
      - met
