@@ -53,7 +53,8 @@ The macro has the following pins.
      - 1.62 to 1.98 V, one supply for analog and logic
    * - hp, hn
      - analog
-     - head terminals; head current flows from hp to hn
+     - head terminals; head current flows from hp to hn; no signal from
+       pd's fall until rdy rises
    * - outp, outn
      - analog out
      - differential output, each loaded by 0.5 pF
@@ -196,6 +197,11 @@ of pd. Its clock is gated off while pd is high and after rdy rises.
      - 1
      - 2.55 us
      - half-step cell on, rdy rises
+
+The head must carry no signal from pd's fall until rdy rises, because the
+search reads the output at single strobes, and a head signal during the
+search can move the stored code so far that the trimmed offset fails the
+specification's 20 mV limit.
 
 .. figure:: wakeup.png
 

@@ -437,6 +437,13 @@ CI's cost.
      - Fixed. The DAC's reference sums iref and a pbias unit, and the span
        is at least 268.8 mV.
      - rows dac_span and dac_span_high
+   * - DR38
+     - A head signal during the wake-up moves the stored code, because the
+       search reads the output at single strobes.
+     - medium
+     - Fixed as a statement. The datasheet requires a quiet head from
+       pd's fall until rdy rises.
+     - not run
 
 Changes since the review
 ========================
