@@ -1510,14 +1510,16 @@ generator, inputs from the first stage and a plain 20 uA into iref, the
 span at ff_hot was 240.1 mV in the normal setting and 221.3 mV in the high
 one (run dac_base). The former dac bench ran the stage alone on an ideal
 pbias diode, with 1 Mohm across its 20 uA reference, and gave 260 and
-247 mV there. The dac bench now runs the analog chain as the macro does.
-The runs below are ``signoff sim`` of the dac bench at the four corners in
-both settings, with the crossings of benches/crossings.toml where named.
+247 mV there (the clean-clone sign-off run of commit 385e048). The dac
+bench now runs the analog chain as the macro does. Runs dac_base and a1
+to a3 are ``signoff sim`` of the dac bench at the four corners in both
+settings, with the crossings of benches/crossings.toml where named.
 
 Per microampere of unit current, the step moved from 0.84 (ff_hot) to 1.18
 (ss_hot) times its value at tt, and the bias generator's current from 0.71
-(ss_cold) to 1.39 (ff_hot) times its own (run probe, an operating point of
-the same chain). Neither current alone follows R2, because the bias
+(ss_cold) to 1.39 (ff_hot) times its own (run dac_base for the steps, and
+run probe, an operating point of the same chain, for the unit and tail
+currents). Neither current alone follows R2, because the bias
 generator's goes as 1/(u R^2) and overshoots at both ends. The DAC's
 reference diode now carries a mirror of two iref units plus one pbias tail
 unit, about half each at tt, behind the same 48 kHz gate filter.
@@ -1541,4 +1543,5 @@ saved). The gate now meets the reference diode, and the servo residue at
 ss_cold moved from 0.19 to 0.74 mV, within its 1 mV row. CMRR at ff_hot,
 sample 3, is 29.8537 dB against 29.8542 dB before (run cmrr_old on the
 former stage). The sinks keep 88 mV above saturation at ss_cold with the
-DAC at an end (run sink_new).
+DAC at an end (run sink_new, operating points of the chain at codes 0 and
+31).
